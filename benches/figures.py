@@ -1,0 +1,71 @@
+"""Figures of the whole-pump benches, from the raw file and netlist of one run."""
+import measure
+
+# Times of the decks' stimuli
+STEADY_LOAD_STEP = 6e-6     # steady: the 20 uA load ends here
+STEADY_SETTLE = 2e-6        # steady: start of the 20 uA window
+WAKE_ENABLE = 0.5e-6        # wakeup: bias_en rises here
+WAKE_FINAL = 2e-6           # wakeup: the last part of the run gives the final mean
+START = 50e-9               # wakeup, pdentry: stress and junctions from here, after the initial conditions settle
+
+
+def junctions_and_stress(raw, devices, start, stop):
+    worst = measure.stress(raw, devices, start, stop)
+    print(f"worst stress {worst.volts:.3f} V ({worst.pair}) on {worst.device} at {worst.time * 1e6:.3f} us")
+    longest = measure.forward_bias(raw, devices, start, stop)
+    if longest.device:
+        print(f"longest forward bias {longest.seconds * 1e9:.3f} ns ({longest.junction}) on {longest.device}")
+    return [("stress_v", worst.volts), ("forward_ns", 1e9 * longest.seconds)]
+
+
+def whole_cycles(edges, cycles):
+    """First and last of cycles + 1 consecutive rising edges of cmp."""
+    if len(edges) < cycles + 1:
+        raise measure.MeasureError(f"{len(edges)} rising edges of cmp, {cycles + 1} needed for {cycles} whole cycles")
+    return edges[0], edges[cycles]
+
+
+def load_windows(raw, vdd, settle, step, cycles, idle_optional=False):
+    """Whole cmp cycles at 20 uA between settle and the load step, and the first no-load cycles after it."""
+    edges = measure.rising_edges(raw, "cmp", vdd / 2)
+    loaded = [edge for edge in edges if settle <= edge <= step]
+    unloaded = [edge for edge in edges if edge > step]
+    if idle_optional and len(unloaded) < cycles + 1:
+        return whole_cycles(loaded, max(1, len(loaded) - 1)), None
+    return whole_cycles(loaded, max(1, len(loaded) - 1)), whole_cycles(unloaded, cycles)
+
+
+def steady(raw, devices, vdd):
+    (start, stop), idle = load_windows(raw, vdd, STEADY_SETTLE, STEADY_LOAD_STEP, 2, idle_optional=True)
+
+    # 20 UA WINDOW
+    supply = measure.mean(raw, "vdd", start, stop, other="i(vdd)")
+    delivered = measure.mean(raw, "vout", start, stop, other="i(vload)")
+    figures = [("vout_20ua_v", measure.mean(raw, "vout", start, stop)),
+               ("ripple_20ua_mv", 1e3 * measure.ripple(raw, "vout", start, stop)),
+               ("efficiency_pct", 100 * delivered / -supply)]
+
+    # NO-LOAD WINDOW
+    # The first rising edge of cmp after the step starts a burst from the lower threshold,
+    # exactly as in a settled no-load cycle. A run too short for two whole cycles prints no
+    # no-load figures, so their rows stay unmeasured.
+    if idle is not None:
+        idle_start, idle_stop = idle
+        figures += [("vout_0ua_v", measure.mean(raw, "vout", idle_start, idle_stop)),
+                    ("ripple_0ua_mv", 1e3 * measure.ripple(raw, "vout", idle_start, idle_stop)),
+                    ("idd_0ua_ua", -1e6 * measure.mean(raw, "i(vdd)", idle_start, idle_stop))]
+    return figures + junctions_and_stress(raw, devices, STEADY_SETTLE, raw.time[-1])
+
+
+def wakeup(raw, devices, vdd):
+    end = raw.time[-1]
+    final = measure.mean(raw, "vout", end - WAKE_FINAL, end)
+    figures = [("final_v", final), ("wake_us", 1e6 * measure.wake_time(raw, "vout", WAKE_ENABLE, final, 0.97))]
+    return figures + junctions_and_stress(raw, devices, START, end)
+
+
+def pdentry(raw, devices, vdd):
+    return junctions_and_stress(raw, devices, START, raw.time[-1])
+
+
+BENCHES = {"steady": steady, "wakeup": wakeup, "pdentry": pdentry}

@@ -1,0 +1,54 @@
+.subckt precharge vdd vss v2 vout gpre byp
+
+* PRE-CHARGE
+* Weak on purpose: it holds v2 at vdd against leakage and bleeds v2 down on entry. Its gate
+* comes from a booster and stays within vdd of v2.
+xmp v2 gpre vdd wellp sg13_lv_pmos w=1u l=2u            $ 10 uA at 1.2 V, a 90 pF discharge in 10 us
+xsp1 wellp vdd v2 wellp sg13_lv_pmos w=0.5u l=0.13u
+xsp2 wellp v2 vdd wellp sg13_lv_pmos w=0.5u l=0.13u
+
+* BYPASS DIODE
+xmd vout vout v2 welld sg13_lv_pmos w=4u l=0.13u ng=2
+xsd1 welld vout v2 welld sg13_lv_pmos w=0.5u l=0.13u
+xsd2 welld v2 vout welld sg13_lv_pmos w=0.5u l=0.13u
+
+* BYPASS SWITCH
+* The gate rests at max(v2, vout) through its own selector pair, and byp pulls it down
+* through a bootstrap capacitor. While the switch is on, a diode chain lifts the gate with
+* v2, so the switch never sees more than about 1 V as v2 rises.
+xpb bypb byp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnb bypb byp vss vss sg13_lv_nmos w=0.8u l=0.13u
+xcb gbyp bypb cap_cmim w=10u l=10u                     $ 150 fF, seven times the switch gate
+xdb1 b1 b1 v2 welldb1 sg13_lv_pmos w=0.5u l=0.5u        $ on level at least v2 - 3 Vsd while v2 rises
+xdb2 b2 b2 b1 welldb2 sg13_lv_pmos w=0.5u l=0.5u
+xdb3 gbyp gbyp b2 welldb3 sg13_lv_pmos w=0.5u l=0.5u
+xmg1 gbyp vout v2 wellg1 sg13_lv_pmos w=0.3u l=0.5u    $ weak, so the bootstrap wins
+xmg2 gbyp v2 vout wellg2 sg13_lv_pmos w=0.3u l=0.5u
+xms vout gbyp v2 wells sg13_lv_pmos w=10u l=0.13u ng=5  $ 50 mV at 150 uA of wake-up current
+xsg11 wellg1 v2 gbyp wellg1 sg13_lv_pmos w=0.5u l=0.13u
+xsg12 wellg1 gbyp v2 wellg1 sg13_lv_pmos w=0.5u l=0.13u
+xsg21 wellg2 vout gbyp wellg2 sg13_lv_pmos w=0.5u l=0.13u
+xsg22 wellg2 gbyp vout wellg2 sg13_lv_pmos w=0.5u l=0.13u
+xsb11 welldb1 v2 b1 welldb1 sg13_lv_pmos w=0.5u l=0.13u
+xsb12 welldb1 b1 v2 welldb1 sg13_lv_pmos w=0.5u l=0.13u
+xsb21 welldb2 b1 b2 welldb2 sg13_lv_pmos w=0.5u l=0.13u
+xsb22 welldb2 b2 b1 welldb2 sg13_lv_pmos w=0.5u l=0.13u
+xsb31 welldb3 b2 gbyp welldb3 sg13_lv_pmos w=0.5u l=0.13u
+xsb32 welldb3 gbyp b2 welldb3 sg13_lv_pmos w=0.5u l=0.13u
+xss1 wells vout v2 wells sg13_lv_pmos w=0.5u l=0.13u
+xss2 wells v2 vout wells sg13_lv_pmos w=0.5u l=0.13u
+
+* WELL CAPACITANCE
+* Each n-well is estimated at 10 fF to substrate, more under the wide switches. The model
+* has no well junction of its own, so without it a selector's well floats on junction
+* leakage alone whenever its two terminals are equal.
+xcwellp wellp vss cparasitic c=10f
+xcwelld welld vss cparasitic c=10f
+xcwelldb1 welldb1 vss cparasitic c=10f
+xcwelldb2 welldb2 vss cparasitic c=10f
+xcwelldb3 welldb3 vss cparasitic c=10f
+xcwellg1 wellg1 vss cparasitic c=10f
+xcwellg2 wellg2 vss cparasitic c=10f
+xcwells wells vss cparasitic c=30f
+
+.ends precharge

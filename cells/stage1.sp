@@ -1,0 +1,52 @@
+.subckt stage1 vdd vss p pb va vb v2
+
+* PLATE DRIVERS
+* Two-stage taper from the clockgen's 20 fF output. The last stage sets plate edges of about 5 ns into 45 pF.
+xpa1 pan p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4      $ 5x fan-out to the last stage
+xna1 pan p vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2
+xpa2 plate_a pan vdd vdd sg13_lv_pmos w=40u l=0.18u ng=20  $ 5 ns edge on C1a, 0.1 uA leakage at ff 85 C
+xna2 plate_a pan vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+xpb1 pbn pb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xnb1 pbn pb vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2
+xpb2 plate_b pbn vdd vdd sg13_lv_pmos w=40u l=0.18u ng=20
+xnb2 plate_b pbn vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+
+* FLYING CAPACITORS
+* Top plate on the flying node, bottom plate on the driven side.
+xc1a va plate_a cap_cmim w=173.2u l=173.2u            $ 45 pF, droop of 3.5 pC is 78 mV
+xc1b vb plate_b cap_cmim w=173.2u l=173.2u
+xbpa plate_a vss cparasitic c=0.45p                    $ bottom plate to substrate, 1% of C1
+xbpb plate_b vss cparasitic c=0.45p
+
+* CROSS-COUPLED NMOS REFILL
+* The source sits at vdd, so body effect costs a third of the drive, hence the width.
+xma va vb vdd vss sg13_lv_nmos w=20u l=0.13u ng=10     $ Ron x C1 about 3 ns
+xmb vb va vdd vss sg13_lv_nmos w=20u l=0.13u ng=10
+
+* OUTPUT SWITCHES
+* Kept narrow so that one transfer stays bounded while v2 starts from vdd.
+xpoa va vb v2 wella sg13_lv_pmos w=6u l=0.13u ng=3
+xpob vb va v2 wellb sg13_lv_pmos w=6u l=0.13u ng=3
+
+* BULK SELECTORS
+xsa1 wella v2 va wella sg13_lv_pmos w=0.5u l=0.13u
+xsa2 wella va v2 wella sg13_lv_pmos w=0.5u l=0.13u
+xsb1 wellb v2 vb wellb sg13_lv_pmos w=0.5u l=0.13u
+xsb2 wellb vb v2 wellb sg13_lv_pmos w=0.5u l=0.13u
+
+* V2 RESERVOIR
+xcv2 v2 vss cap_cmim w=81.6u l=81.6u                   $ 10 pF
+
+* WIRE LOADS
+xwa va vss cparasitic c=60f
+xwb vb vss cparasitic c=60f
+xw2 v2 vss cparasitic c=80f
+
+* WELL CAPACITANCE
+* Each n-well is estimated at 10 fF to substrate, more under the wide switches. The model
+* has no well junction of its own, so without it a selector's well floats on junction
+* leakage alone whenever its two terminals are equal.
+xcwella wella vss cparasitic c=40f
+xcwellb wellb vss cparasitic c=40f
+
+.ends stage1

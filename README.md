@@ -1,0 +1,76 @@
+# Tekstak
+
+Tekstak is a charge-pump macro for a duty-cycled radio on IHP SG13G2. It boosts the 1.2 V
+core supply to a trimmed 2.8 V rail that biases the chip's RF switches, and it wakes from
+power-down in under 4 us. Every device is a thin-oxide sg13_lv MOS, a cap_cmim or an rhigh
+resistor, and no MOS may see more than 1.35 V between any two of its gate, source and drain.
+
+The pump stacks a cross-coupled doubler (stage 1, v2 = 2 vdd) under a 3 vdd stage with
+PMOS-only switches (stage 2). The stage 2 input switches get their gate drive from a
+push-pull booster that swings 0 to v2 and a diode-capacitor level shift that moves it up by
+about one vdd. Every PMOS well comes from its own dynamic bulk selector. A hysteretic
+comparator gates the clock against a 0.7 V reference through a trimmed rhigh divider.
+
+```
+  clk   run    cmp                  vref        trim[3:0]
+   |     |      |                    |              |
+ +-v-----v------v---+  bl, br   +----v-------+  fb  +--v-------+
+ | clockgen         |---------->| comparator |<-----| divider  |<--------+
+ | double-edge cmp  |  go       +-----+------+      +----------+         |
+ | sample, phase    |---+             | cmp                              |
+ | hold, NAND gap   |   |             v                                  |
+ +--+--------+------+   |    +--------------+     +----------------+     |
+    | p, pb  | q, qb    |    | booster x2   |---->| levelshift x2  |     |
+ +--v-----+  |          |    +--------------+     +-------+--------+     |
+ | stage1 |  |          |                           u, v  |              |
+ | 2 vdd  |--+------ v2 -+----------------------->+-------v--------+    |
+ +--------+                                      | stage2  3 vdd  |----+--> vout
+ +--------------------------+                    +----------------+
+ | precharge, bypass diode, |--- v2, vout                (50 pF and load outside)
+ | bypass switch (booster)  |<-- pre, byp
+ +--------------------------+
+```
+
+We use no linear feedback amplifier and no self-biased block. The loop is a hysteretic
+comparator that holds the plates in their phase, so its ripple rows are its stability
+figures, and the comparator bias is set by an rhigh resistor into a diode, which needs no
+start-up circuit. Neither a stability row nor a start-up row therefore applies.
+
+## Ports
+
+| port | direction | function |
+| --- | --- | --- |
+| vdd, vss | supply | core supply, 1.14 to 1.26 V |
+| vout | output | regulated 2.8 V rail, 50 pF of cap_cmim and up to 20 uA outside |
+| clk | input | 10 MHz clock |
+| vref | input | 0.7 V reference |
+| trim0 to trim3 | input | output trim, code 8 nominal, a higher code raises vout by about 1 % |
+| run | input | plates run while high, all plates low while low |
+| pre | input | pre-charge of v2 to vdd |
+| byp | input | bypass switch from v2 to vout closed while high |
+| bias_en | input | comparator bias, cmp forced high while low |
+| cmp | output | high while the output is below its threshold |
+
+The sequencer that will drive run, pre, byp and bias_en from en is not built yet, so the
+benches drive these pins directly with real edges.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The sign-off tool `signoff` must be installed on the machine; it is the project's sign-off,
+and only a run whose last line reads SIGNOFF PASS is signed off. ngspice 45 with the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest are needed as well.
+
+Run the main job, the whole pump at the typical corner, which prints its figures:
+
+    make main
+
+Run the tests, which are the project's own tests and `signoff run` on every configuration:
+
+    make test
+
+`make bench BENCH=wakeup CORNER=slow` runs one bench at one corner while designing. Items
+that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
