@@ -115,6 +115,18 @@ def restart_state(raw, row, deck, stop):
     return {"start": float(raw.time[row]), "stop": stop, "ic": "\n".join(lines)}
 
 
+def ngspice(folder, name, text):
+    """Write a deck, run it in batch mode, keep its log; return the exit code and the log."""
+    path = os.path.join(folder, name)
+    with open(path, "w") as deck:
+        deck.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(path + ".log", "w") as handle:
+        handle.write(log)
+    return result.returncode, log
+
+
 def stopped(log):
     return "Timestep too small" in log or "aborted" in log or "No. of Data Rows" not in log
 
@@ -130,16 +142,10 @@ def simulate(root, folder, bench, header, netlist, name=None, edit=None):
         text = deck_text(root, bench, header, netlist, settings, raw_name, edit, state)
         if stop is None:
             stop = measure.spice_number(re.search(r"^\.tran \S+ (\S+)", text, re.M)[1])
-        path = os.path.join(folder, f"{name}.seg{segment}.sp")
-        with open(path, "w") as deck:
-            deck.write(text)
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        with open(path + ".log", "w") as handle:
-            handle.write(log)
+        code, log = ngspice(folder, f"{name}.seg{segment}.sp", text)
         raw_path = os.path.join(folder, raw_name)
         raw = measure.read_raw(raw_path) if os.path.exists(raw_path) and "No. of Data Rows" in log else None
-        finished = raw is not None and not stopped(log) and result.returncode == 0
+        finished = raw is not None and not stopped(log) and code == 0
         if raw is not None and raw.points > 1:
             offset = state["start"] if state else 0.0
             data = np.array(raw.data, dtype=float)

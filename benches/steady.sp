@@ -44,7 +44,7 @@ iload loadn 0 pwl(0 20u 6u 20u 6.01u 0)
 + v(xpump.xdivide.tap15)=0.652 v(xpump.xdivide.xcap_bottom.1)=0.652 v(xpump.fb)=0.7
 
 .options method=gear reltol=2e-3 vntol=1e-4
-.tran 1n 24u 0 5n uic
+.tran 1n 48u 0 5n uic
 
 .control
 set num_threads=1

@@ -6,7 +6,6 @@ that code, and at a neighbour where the centre still misses by more than half a 
 """
 import os
 import re
-import subprocess
 import sys
 
 import figures
@@ -17,7 +16,7 @@ TARGET = 2.8
 MID_CODE = 8
 SETTLE = 1.5e-6     # start of the 20 uA window
 LOAD_STEP = 4e-6    # the 20 uA load ends here
-LENGTH = 24e-6      # long enough for one whole no-load cycle at every corner
+LENGTH = 24e-6      # long enough for one whole no-load cycle at the fast corner
 
 
 def bits(code):
@@ -52,21 +51,10 @@ def ratio_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def ngspice(folder, name, text):
-    path = os.path.join(folder, name)
-    with open(path, "w") as deck:
-        deck.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(path + ".log", "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or "aborted" in log or "Timestep too small" in log:
-        raise measure.MeasureError(f"ngspice failed on {name}, see {path}.log")
-    return log
-
-
 def ratios(folder, header, netlist, vdd):
-    log = ngspice(folder, "ratios.sp", ratio_deck(header, netlist, vdd))
+    code, log = pump_run.ngspice(folder, "ratios.sp", ratio_deck(header, netlist, vdd))
+    if code != 0 or pump_run.stopped(log) and "ratio0 =" not in log:
+        raise measure.MeasureError(f"ngspice failed on the ratio deck, see {folder}/ratios.sp.log")
     found = dict(re.findall(r"^ratio(\d+) = ([-+0-9.e]+)$", log, re.M))
     if len(found) != 16:
         raise measure.MeasureError(f"the ratio deck gave {len(found)} of 16 ratios")

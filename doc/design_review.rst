@@ -79,8 +79,8 @@ come from the runs named in the README results table.
      - Clocked logic that toggles in power-down costs 6.4 uA at ff.
      - fatal
      - The clock is stopped at the macro pin by a static gate that en opens. The gate is
-       part of the sequencer, which is not built yet, so the powerdown bench runs with the
-       clock reaching the clockgen, which holds its state while run is low.
+       part of the sequencer, which is not built yet. Until then the powerdown bench runs
+       the clock into the pump, and the clockgen stops it at its first gate while run is low.
      - powerdown, idd_ua at the fast corner
    * - DR10
      - Power-down entry could not see when to return full pre-charge, and a gate pulled to
@@ -94,15 +94,16 @@ come from the runs named in the README results table.
      - The steady and trim runs were shorter than one no-load burst cycle.
      - serious
      - Both benches start near the settled state and measure whole cycles between rising
-       edges of cmp, two for steady and one for each trim run.
-     - steady, trim
+       edges of cmp, two for steady and one for each trim run. A steady run too short for
+       two no-load cycles prints no no-load figures.
+     - steady; trim is written but not run in CI (signoff/pending)
    * - DR12
      - The two load means differ by 31 to 36 mV, so a code chosen from one load leaves
        50 mV of error.
      - minor
      - The trim search centres both loads and tries the neighbouring code when the centre
        misses by more than half a step.
-     - trim, vout_0ua_v and vout_20ua_v
+     - trim, vout_0ua_v and vout_20ua_v, not run in CI yet (signoff/pending)
    * - R1
      - Holding the plates does not stop a transfer. The raised stage 2 node keeps
        discharging into vout until it equals vout, 26 pC instead of 3.5 pC, and the next

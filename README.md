@@ -54,6 +54,28 @@ start-up circuit. Neither a stability row nor a start-up row therefore applies.
 The sequencer that will drive run, pre, byp and bias_en from en is not built yet, so the
 benches drive these pins directly with real edges.
 
+## Blocks
+
+Each block is one subcircuit in `cells/`, and `cells/pump.sp` joins them.
+
+| block | ports | contents |
+| --- | --- | --- |
+| stage1 | vdd vss p pb va vb v2 | cross-coupled NMOS refill, PMOS output switches, C1a and C1b (45 pF each), plate drivers, Cv2 (10 pF) |
+| stage2 | vdd vss v2 vout q qb u v go | PMOS input and output switches, C2a and C2b (40 pF each), split-gate plate drivers, Cres (30 pF) |
+| booster | vdd vss v2 in hi out | 0 to v2 push-pull stage with break-before-make and keepers; hi is its bootstrapped high-side gate, v2 - vdd or v2 |
+| levelshift | v2 in out | coupling divider and three-diode clamps below and above v2 |
+| precharge | vdd vss v2 vout gpre byp | weak pre-charge PMOS, bypass diode, bypass switch with its own gate bootstrap |
+| clockgen | vdd vss clk run cmp p pb q qb bl br go | double-edge cmp sampling, phase hold, NAND non-overlap for the boosters |
+| comparator | vdd vss inp inn bias_en out | NMOS-input two-stage comparator with steered-current hysteresis, rhigh bias |
+| divider | vdd vss vout trim0 trim1 trim2 trim3 fb | rhigh string, 16 taps, pass-gate tree, matched capacitors |
+
+Three port choices differ from a first reading of the blocks. stage2 and clockgen share go,
+the sampled cmp, which lets the raised stage 2 plate float while the plates are held, so a
+held flying capacitor keeps its charge. The pre-charge gate is the hi output of a booster
+driven by pre, so it sits one vdd below v2 and never sees more than vdd. That also makes the
+entry discharge soft by itself, so the pump has no pd_soft pin, and byp takes its place to
+hold vout at v2 through early wake-up.
+
 ## Results
 
 RESULTS_TABLE

@@ -14,6 +14,11 @@ Two more features of the cell stalled the solver at the same place in the cycle:
 - The edge restorers behind the delay chains were narrow long-channel inverters. Plain
   inverters in their place removed the stall in the clockgen testbench.
 
-Whole-pump runs still stop at times that move with the solver tolerances. The benches
-therefore run each deck with a short list of settings and keep the first that completes
-(`benches/pump_run.py`).
+Whole-pump runs still stop at times that move with the solver tolerances, at clock edges, at
+plate edges and at comparator decisions alike, so the cause is not one block. Wider devices
+in every clockgen gate made it worse. The benches therefore run each deck in segments
+(`benches/pump_run.py`). When a segment stops, the next one starts a nanosecond earlier from
+the node voltages of that point, with its operating point setting the models' internal
+nodes, and with the next of three gear settings. A restart with uic instead left the gate
+nodes inside the models at 0 V and put 14 V on a delay stage for a few picoseconds, so the
+first 50 ns of each run are also left out of the stress and junction figures.
