@@ -21,9 +21,10 @@ come from the runs named in the README results table.
        falls, so stage 2 nodes swing from vout - vdd to v2 + vdd and the switches see 1.5 to
        1.9 V.
      - fatal
-     - The stage 2 output switches are long and narrow (1.2/0.5 um). They run saturated
-       and pass about 3 pC in a half period, so the excess of v2 + vdd over vout drops
-       across them and the flying node droops by less than 90 mV.
+     - The stage 2 output switches are long and narrow (1.2/0.5 um), sized to run saturated
+       and pass about 3 pC in a half period, so that the excess of v2 + vdd over vout drops
+       across them. The steady run still shows 2.06 V on them at ff, so the bound does not
+       hold at that corner yet (signoff/pending).
      - steady and wakeup, stress_v at every corner
    * - DR2
      - A stage 2 refill draws 6 pC from v2 and sags it by 0.2 V at ff, so the next stage 1
@@ -44,6 +45,8 @@ come from the runs named in the README results table.
      - fatal
      - A bypass switch beside the diode holds vout at v2 until byp falls. Its gate is held
        at least v2 - 3 Vsd by a diode chain while on, and rests at max(v2, vout) when off.
+       The wakeup run still shows up to 1.95 V on the stage 2 output switch at the first
+       transfers after release (signoff/pending).
      - wakeup at every corner, stress_v
    * - DR5
      - Cascodes with a fixed vdd gate leave their middle node floating, so the booster
@@ -52,7 +55,8 @@ come from the runs named in the README results table.
      - Keepers hold both middle nodes at vdd, and a break-before-make gap lets the keeper of
        the side that turns off move out to about vdd before the other side fires. The input
        device of each side is a sixth of its cascode, so the middle node only falls as fast
-       as out follows.
+       as out follows. The booster testbench with an ideal v2 keeps every high-voltage device
+       under 1.25 V at tt; the whole-pump runs still show forward bias on booster cascodes.
      - steady and wakeup, stress_v
    * - DR6
      - A dead time between stage 1 plates turns the cross-coupled switches on backwards and
@@ -126,7 +130,8 @@ come from the runs named in the README results table.
        across the switches at the next wake-up.
      - serious
      - Still open. u and v must be pulled down with v2 during entry, and wakeup must start
-       from a simulated disable. pdentry wakes again after a power-down to show it.
+       from a simulated disable. pdentry disables, re-enables during the decay and disables
+       again, but a wake-up from a completed entry is not simulated yet.
      - pdentry, stress_v; listed in signoff/pending
    * - R4
      - The asynchronous clock gate can pass a runt pulse into the sequencer when en rises

@@ -78,7 +78,30 @@ hold vout at v2 through early wake-up.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/tekstak.toml` in CI on the schematic (estimated
+wire, well and bottom-plate loads, junction areas from the kit), with the benches named in
+the first column. Unmet rows stand in `signoff/pending` with their reasons.
+
+| row | bench | limit | tt | slow | fast | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| output at 20 uA, mid code | steady | 2.66 to 2.94 V | 2.806 | 2.810 | 2.809 | met |
+| ripple at 20 uA | steady | 150 mV | 89.0 | 91.9 | 96.7 | met (schematic) |
+| ripple at no load | steady | 150 mV | 70.7 | 51.0 | 71.6 | met (schematic) |
+| efficiency at 20 uA | steady | 45 % | 58.8 | 69.7 | 49.1 | met |
+| no-load supply current | steady | 30 uA | 5.38 | | | met |
+| stress, steady | steady | 1.35 V | 1.86 | 1.63 | 2.06 | unmet |
+| stress, wake-up | wakeup | 1.35 V | 1.95 | 1.67 | 1.82 | unmet |
+| forward bias, steady | steady | 2 ns | 5832 | 46000 | 87 | unmet |
+| forward bias, wake-up | wakeup | 2 ns | 2689 | 6743 | 93 | unmet |
+| wake-up to 97 % at 20 uA | wakeup | 4 us | 2.42 | 4.47 | 2.19 | unmet at slow |
+| power-down current | powerdown | 1 uA | | | 0.992 | met |
+| accuracy after trim | trim | 2.744 to 2.856 V | | | | not run in CI |
+| model, sequencer, flow | | | | | | not built |
+
+The stretch rows are printed and gate nothing. Ripple of 75 mV is met at no load and missed
+at 20 uA (89 to 97 mV), and efficiency of 65 % at tt is missed (58.8 %). pdentry has no row
+and does not run in `signoff run`. The CI run that made these figures took 924 s of wall
+time on 8 cores.
 
 ## Use
 
