@@ -4,7 +4,7 @@
 * Two-stage taper from the clockgen's 20 fF output. The last stage sets plate edges of about 5 ns into 45 pF.
 xpa1 pan p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4      $ 5x fan-out to the last stage
 xna1 pan p vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2
-xpa2 plate_a pan vdd vdd sg13_lv_pmos w=40u l=0.18u ng=20  $ 5 ns edge on C1a, 0.1 uA leakage at ff 85 C
+xpa2 plate_a pan vdd vdd sg13_lv_pmos w=40u l=0.18u ng=20  $ 5 ns edge on C1a, about 50 nA leakage at ff 85 C
 xna2 plate_a pan vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 xpb1 pbn pb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xnb1 pbn pb vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2

@@ -100,8 +100,8 @@ the first column. Unmet rows stand in `signoff/pending` with their reasons.
 
 The stretch rows are printed and gate nothing. Ripple of 75 mV is met at no load and missed
 at 20 uA (89 to 97 mV), and efficiency of 65 % at tt is missed (58.8 %). pdentry has no row
-and does not run in `signoff run`. The CI run that made these figures took 924 s of wall
-time on 8 cores.
+and does not run in `signoff run`. The CI run that made these figures took 816 s of wall
+time on 8 cores, and the whole pump ran at about 15 s of CPU per simulated microsecond at tt.
 
 ## Use
 
