@@ -42,7 +42,7 @@ xself yfall m low lowb vdd vss tgate
 xout m q vdd vss inv
 .ends
 
-* Slow inverter, about 2.4 ns at tt
+* Slow inverter
 * A current-starved inverter: the long devices at the rails set the delay and the input sees
 * only short devices, so its edges do not kick the slow output past the rails. The gate
 * capacitors on the output, one for each level, set the slope. Weak long-channel inverters
@@ -114,7 +114,8 @@ xflip phaseb next tog togb vdd vss tgate
 xphase next phase high highb low lowb rstb vdd vss detff
 
 * BOOSTER NON-OVERLAP
-* Each side waits for the other through four slow inverters, which leaves both outputs high for about 13 ns around each phase edge at tt.
+* Each side waits for the other through four slow inverters. The gap is set by this count, and
+* each booster input now leads and trails its plate by 1.0 to 2.0 ns over the corners.
 * The gap is set by this count, which must stay even and about twice the plate delay count.
 xphb phase phaseb2 vdd vss inv
 xnl phaseb2 brd blset vdd vss nand2
@@ -131,7 +132,7 @@ xdr4 br3 br4 vdd vss slow
 xdr5 br4 brd vdd vss sharp
 
 * PLATE DELAY
-* Two slow inverters put the plates about 5 ns behind the raised booster input.
+* Two slow inverters put the plates behind the raised booster input.
 xdz1 phase z1 vdd vss slow
 xdz2 z1 z2 vdd vss slow
 xdz3 z2 z vdd vss sharp

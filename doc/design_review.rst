@@ -55,8 +55,8 @@ come from the runs named in the README results table.
      - Keepers hold both middle nodes at vdd, and a break-before-make gap lets the keeper of
        the side that turns off move out to about vdd before the other side fires. The input
        device of each side is a sixth of its cascode, so the middle node only falls as fast
-       as out follows. The booster testbench with an ideal v2 keeps every high-voltage device
-       under 1.25 V at tt; the whole-pump runs still show forward bias on booster cascodes.
+       as out follows. A booster testbench with an ideal v2, run while designing and not kept,
+       showed every high-voltage device under 1.25 V at tt; the whole-pump runs still show forward bias on booster cascodes.
      - steady and wakeup, stress_v
    * - DR6
      - A dead time between stage 1 plates turns the cross-coupled switches on backwards and

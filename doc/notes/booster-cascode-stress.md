@@ -12,7 +12,8 @@ The booster went through three faults before its stress stayed near vdd at tt.
   out could not be switched early enough. We now turn the old side off first, let its keeper
   draw out to about vdd through the cascode, and fire the new side about 0.5 ns later. The
   input device is a sixth of its cascode, so its middle node falls only as fast as out
-  follows. The edge is then under 1.25 V on every high-voltage device in the booster bench.
+  follows. A booster testbench with an ideal v2 supply, run while designing and not kept in the
+  project, then showed under 1.25 V on every high-voltage device of the booster at tt.
 - A bootstrap node kicked low stays where the kick left it. While v2 rose during wake-up a
   static booster's low node stayed near 0 V and its restore device saw 2.3 V. A three-diode
   chain from v2 now holds each bootstrap node at least v2 - 3 Vsd.
