@@ -1,12 +1,17 @@
-"""Figures of the whole-pump benches, from the raw file and netlist of one run."""
+#!/usr/bin/env python3
+"""Figures of the whole-pump benches, from the raw file and the deck of one run."""
+import os
+import sys
+
 import measure
 
-# Times of the decks' stimuli
-STEADY_LOAD_STEP = 6e-6     # steady: the 20 uA load ends here
+# TIMES OF THE DECKS' STIMULI
 STEADY_SETTLE = 2e-6        # steady: start of the 20 uA window
-WAKE_ENABLE = 0.5e-6        # wakeup: bias_en rises here
+STEADY_LOAD_STEP = 5e-6     # steady: the 20 uA load ends here
+STEADY_WINDOW = 1e-6        # steady: stress and junctions from here on
+WAKE_ENABLE = 0.5e-6        # wakeup: en rises here
 WAKE_FINAL = 2e-6           # wakeup: the last part of the run gives the final mean
-START = 50e-9               # wakeup, pdentry: stress and junctions from here, after the initial conditions settle
+START = 50e-9               # wakeup, pdentry: stress and junctions from here on
 
 
 def junctions_and_stress(raw, devices, start, stop):
@@ -14,7 +19,8 @@ def junctions_and_stress(raw, devices, start, stop):
     print(f"worst stress {worst.volts:.3f} V ({worst.pair}) on {worst.device} at {worst.time * 1e6:.3f} us")
     longest = measure.forward_bias(raw, devices, start, stop)
     if longest.device:
-        print(f"longest forward bias {longest.seconds * 1e9:.3f} ns ({longest.junction}) on {longest.device}")
+        print(f"longest forward bias {longest.seconds * 1e9:.3f} ns ({longest.junction}) on {longest.device}"
+              f" from {longest.time * 1e6:.3f} us")
     return [("stress_v", worst.volts), ("forward_ns", 1e9 * longest.seconds)]
 
 
@@ -36,7 +42,7 @@ def load_windows(raw, vdd, settle, step, cycles, idle_optional=False):
 
 
 def steady(raw, devices, vdd):
-    (start, stop), idle = load_windows(raw, vdd, STEADY_SETTLE, STEADY_LOAD_STEP, 2, idle_optional=True)
+    (start, stop), idle = load_windows(raw, vdd, STEADY_SETTLE, STEADY_LOAD_STEP, 1, idle_optional=True)
 
     # 20 UA WINDOW
     supply = measure.mean(raw, "vdd", start, stop, other="i(vdd)")
@@ -47,14 +53,14 @@ def steady(raw, devices, vdd):
 
     # NO-LOAD WINDOW
     # The first rising edge of cmp after the step starts a burst from the lower threshold,
-    # exactly as in a settled no-load cycle. A run too short for two whole cycles prints no
+    # exactly as in a settled no-load cycle. A run too short for a whole cycle prints no
     # no-load figures, so their rows stay unmeasured.
     if idle is not None:
         idle_start, idle_stop = idle
         figures += [("vout_0ua_v", measure.mean(raw, "vout", idle_start, idle_stop)),
                     ("ripple_0ua_mv", 1e3 * measure.ripple(raw, "vout", idle_start, idle_stop)),
                     ("idd_0ua_ua", -1e6 * measure.mean(raw, "i(vdd)", idle_start, idle_stop))]
-    return figures + junctions_and_stress(raw, devices, STEADY_SETTLE, raw.time[-1])
+    return figures + junctions_and_stress(raw, devices, STEADY_WINDOW, raw.time[-1])
 
 
 def wakeup(raw, devices, vdd):
@@ -69,3 +75,24 @@ def pdentry(raw, devices, vdd):
 
 
 BENCHES = {"steady": steady, "wakeup": wakeup, "pdentry": pdentry}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: figures.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        raw = measure.read_raw(os.path.join(folder, "pump.raw"))
+        devices = measure.read_netlist(os.path.join(folder, "run.sp"), search=[os.getcwd()])
+        lines = [measure._print(name, value) for name, value in BENCHES[argv[1]](raw, devices, vdd)]
+    except (measure.MeasureError, KeyError, ValueError, OSError) as error:
+        print(f"figures.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,170 +1,275 @@
-.subckt clockgen vdd vss clk run cmp p pb q qb bl br go
+.subckt clockgen vdd vss clk run byp cmp p pb q qb bl br
 
-* LOCAL GATES
-.subckt inv a y vdd vss wn=0.15u wp=0.3u nlength=0.13u plength=0.13u
+* GATES
+* PMOS devices in the logic are 0.18 um long, which cuts their leakage at the fast corner to a third.
+.subckt inv a y vdd vss wn=0.15u wp=0.3u nlength=0.13u plength=0.18u
 xn y a vss vss sg13_lv_nmos w={wn} l={nlength}
 xp y a vdd vdd sg13_lv_pmos w={wp} l={plength}
+xw y vss cparasitic c=1f
 .ends
 
-.subckt nand2 a b y vdd vss
-xna y a mid vss sg13_lv_nmos w=0.3u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+.subckt nand2 a b y vdd vss wn=0.3u wp=0.3u
+xna y a mid vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.18u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.18u
+xw y vss cparasitic c=1f
+xwm mid vss cparasitic c=2f
 .ends
 
 .subckt nor2 a b y vdd vss
 xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpa mid a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpb y b mid vdd sg13_lv_pmos w=0.6u l=0.13u
+xpb mid b vdd vdd sg13_lv_pmos w=0.3u l=0.18u
+xpa y a mid vdd sg13_lv_pmos w=0.3u l=0.18u
+xw y vss cparasitic c=1f
+xwm mid vss cparasitic c=2f
+.ends
+
+* y = not((a1 or a2) and b)
+.subckt oai21 a1 a2 b y vdd vss wn=0.3u wp=0.3u
+xn1 y a1 mid vss sg13_lv_nmos w={wn} l=0.13u
+xn2 y a2 mid vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.18u
+xp2 top a2 vdd vdd sg13_lv_pmos w={wp} l=0.18u
+xp1 y a1 top vdd sg13_lv_pmos w={wp} l=0.18u
+xw y vss cparasitic c=1f
+xwm mid vss cparasitic c=2f
+xwt top vss cparasitic c=2f
+.ends
+
+* y = not((a1 and a2) or b)
+.subckt aoi21 a1 a2 b y vdd vss
+xn1 y a1 mid vss sg13_lv_nmos w=0.3u l=0.13u
+xn2 mid a2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpb top b vdd vdd sg13_lv_pmos w=0.3u l=0.18u
+xp1 y a1 top vdd sg13_lv_pmos w=0.3u l=0.18u
+xp2 y a2 top vdd sg13_lv_pmos w=0.3u l=0.18u
+xw y vss cparasitic c=1f
+xwm mid vss cparasitic c=2f
+xwt top vss cparasitic c=2f
 .ends
 
 .subckt tgate a y on off vdd vss
-xn y on a vss sg13_lv_nmos w=0.15u l=0.13u
-xp y off a vdd sg13_lv_pmos w=0.3u l=0.13u
+xn a on y vss sg13_lv_nmos w=0.15u l=0.13u
+xp a off y vdd sg13_lv_pmos w=0.15u l=0.18u
 .ends
 
-* Resettable latch, open while on is high, with y as the inverted data
-.subckt latch d y on off rstb vdd vss
+* LATCHES
+* Each latch is open while on is high and drives y with the inverse of what it holds.
+.subckt latch d y on off vdd vss
 xin d x on off vdd vss tgate
-xstore x rstb y vdd vss nand2
-xfb y back vdd vss inv
+xfwd x y vdd vss inv
+xback y back vdd vss inv
 xhold back x off on vdd vss tgate
+xwx x vss cparasitic c=2f
+xwb back vss cparasitic c=1f
 .ends
 
-* Double-edge flip-flop, one latch per clock level
-.subckt detff d q high highb low lowb rstb vdd vss
-xrise d yrise low lowb rstb vdd vss latch
-xfall d yfall high highb rstb vdd vss latch
-xselr yrise m high highb vdd vss tgate
-xself yfall m low lowb vdd vss tgate
-xout m q vdd vss inv
+* y is forced high while rstb is low
+.subckt latchr d y on off rstb vdd vss
+xin d x on off vdd vss tgate
+xfwd x rstb y vdd vss nand2
+xback y back vdd vss inv
+xhold back x off on vdd vss tgate
+xwx x vss cparasitic c=2f
+xwb back vss cparasitic c=1f
 .ends
 
-* Slow inverter
-* A current-starved inverter: the long devices at the rails set the delay and the input sees
-* only short devices, so its edges do not kick the slow output past the rails. The gate
-* capacitors on the output, one for each level, set the slope. Weak long-channel inverters
-* in this place stalled the transient solver.
-.subckt slow a y vdd vss
-xps top vss vdd vdd sg13_lv_pmos w=0.3u l=4u
-xp y a top vdd sg13_lv_pmos w=0.3u l=0.13u
-xn y a bottom vss sg13_lv_nmos w=0.3u l=0.13u
-xns bottom vdd vss vss sg13_lv_nmos w=0.3u l=10u
-xload y vss vss vss sg13_lv_nmos w=2u l=2u
-xloadp y vdd vdd vdd sg13_lv_pmos w=2u l=2u
+* y is forced low while rst is high
+.subckt latchs d y on off rst vdd vss
+xin d x on off vdd vss tgate
+xfwd x rst y vdd vss nor2
+xback y back vdd vss inv
+xhold back x off on vdd vss tgate
+xwx x vss cparasitic c=2f
+xwb back vss cparasitic c=1f
 .ends
 
-* Short current-starved inverter for the clock delay
-.subckt lag a y vdd vss
-xps top vss vdd vdd sg13_lv_pmos w=0.3u l=1.6u
-xp y a top vdd sg13_lv_pmos w=0.3u l=0.13u
-xn y a bottom vss sg13_lv_nmos w=0.3u l=0.13u
-xns bottom vdd vss vss sg13_lv_nmos w=0.3u l=4u
-xload y vss vss vss sg13_lv_nmos w=2u l=1u
-xloadp y vdd vdd vdd sg13_lv_pmos w=2u l=1u
+* DOUBLE-EDGE REGISTERS
+* One latch for each clock level and a multiplexer that passes the closed one, so m carries
+* the inverse of d as sampled at the last edge of either sense.
+.subckt det d m ck ckb vdd vss
+xlow d ylow ckb ck vdd vss latch
+xhigh d yhigh ck ckb vdd vss latch
+xsell ylow m ck ckb vdd vss tgate
+xselh yhigh m ckb ck vdd vss tgate
+xwm m vss cparasitic c=2f
 .ends
 
-* Edge restorer behind a slow chain
-* Both stages are plain inverters. A narrow long-channel first stage, tried for a mid-rail
-* threshold, stalled the transient solver on the slow ramp.
-.subckt sharp a y vdd vss
-x1 a mid vdd vss inv wn=0.3u wp=0.6u
-x2 mid y vdd vss inv
+.subckt detr d m ck ckb rstb vdd vss
+xlow d ylow ckb ck rstb vdd vss latchr
+xhigh d yhigh ck ckb rstb vdd vss latchr
+xsell ylow m ck ckb vdd vss tgate
+xselh yhigh m ckb ck vdd vss tgate
+xwm m vss cparasitic c=2f
 .ends
 
-* INPUT BUFFERS
+.subckt dets d m ck ckb rst vdd vss
+xlow d ylow ckb ck rst vdd vss latchs
+xhigh d yhigh ck ckb rst vdd vss latchs
+xsell ylow m ck ckb vdd vss tgate
+xselh yhigh m ckb ck vdd vss tgate
+xwm m vss cparasitic c=2f
+.ends
+
+* INTERVAL TIMER
+* While c is high, node top falls through an rhigh string, and db and then gb fall when the
+* booster delay and the gap have run out. Both flags return high as soon as c falls, when the
+* string is charged again.
+* The gap is taken from a ratioed detector at tapg. Its NMOS threshold rises towards the slow
+* corner together with the rhigh sheet, so the slower string is read at a higher voltage and
+* the two cancel. Its load is switched on only once db has fallen, which halves its static
+* current.
+* The delay is taken from a plain NOR at tap. Its tap ratio was chosen for the flattest delay
+* over the corners.
+* Each flag cuts its own detector once it has fallen, so neither draws current for the rest
+* of the half period.
+.subckt timer c gb db vdd vss
+xcb c cb vdd vss inv
+xpre top c vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xr1 top tapg vss rhigh w=0.5u l=18u b=9
+xr2 tapg tap vss rhigh w=0.5u l=14.5u b=4
+xr3 tap far vss rhigh w=0.5u l=14.7u b=9
+xsw far c vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwt top vss cparasitic c=3f
+xwg tapg vss cparasitic c=2f
+xwd tap vss cparasitic c=2f
+xwf far vss cparasitic c=1f
+
+xgcut gdone gb gmid vss sg13_lv_nmos w=0.3u l=0.13u
+xgdet gmid tapg vss vss sg13_lv_nmos w=0.6u l=0.13u
+xgsw gsup db vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xgload gdone vss gsup vdd sg13_lv_pmos w=0.15u l=8u  ; sets the detector current
+xgkeep gdone gb gsup vdd sg13_lv_pmos w=0.15u l=0.13u
+xgrst gdone cb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xginv gdone gb vdd vss inv wn=0.15u wp=0.15u nlength=0.3u plength=0.3u
+xwgm gmid vss cparasitic c=3f
+xwgs gsup vss cparasitic c=1f
+xwgd gdone vss cparasitic c=2f
+
+xdcut ddone db dmid vss sg13_lv_nmos w=0.15u l=0.13u
+xddet dmid tap vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdsw dsup cb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xdload ddone tap dsup vdd sg13_lv_pmos w=0.15u l=0.5u
+xdrst ddone cb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdinv ddone db vdd vss inv wn=0.15u wp=0.15u nlength=0.3u plength=0.3u
+xwdm dmid vss cparasitic c=3f
+xwds dsup vss cparasitic c=1f
+xwdd ddone vss cparasitic c=2f
+.ends
+
+* INPUTS
 * The clock stops at the first gate while run is low, so nothing toggles in power-down.
-xclk1 clk run ckn vdd vss nand2
-xclk2 ckn ck vdd vss inv wn=0.3u wp=0.6u
-xclk3 ck ckb vdd vss inv wn=0.3u wp=0.6u
+xckg clk run ckn vdd vss nand2
+xck ckn ck vdd vss inv wn=0.3u wp=0.6u
+xckb ck ckb vdd vss inv wn=0.3u wp=0.6u
 xrun1 run runb vdd vss inv
 xrun2 runb rstb vdd vss inv
-xcmp1 cmp cmpb vdd vss inv
-xcmp2 cmpb cmpin vdd vss inv
+xcmp cmp cmpb vdd vss inv
+xwck ck vss cparasitic c=4f
+xwckb ckb vss cparasitic c=3f
+xwclk clk vss cparasitic c=5f
+xwrun run vss cparasitic c=5f
+xwcmp cmp vss cparasitic c=5f
 
-* SAMPLES
-xs cmpin s ck ckb ckb ck rstb vdd vss detff
-xsp s sp ck ckb ckb ck rstb vdd vss detff
+* SAMPLE
+xsample cmpb s ck ckb vdd vss det
+xsb s sb vdd vss inv
 
-* PHASE
-* The phase flip-flop runs on a copy of the clock delayed by about 1 ns, so the sample taken at an edge has settled before it can toggle the phase.
-xckd1 ck ckd0 vdd vss lag
-xckd2 ckd0 ckd1 vdd vss lag
-xckd3 ckd1 ckdw vdd vss inv wn=0.3u wp=0.6u
-xckd5 ckdw ckd vdd vss inv wn=0.3u wp=0.6u
-xckd6 ckd ckdr vdd vss inv wn=0.3u wp=0.6u
+* STATE CLOCK
+* The state registers run about 2 ns behind the sample, so s has settled when they close.
+* The delay is an rhigh into a gate, since long-channel inverters in this place were kicked
+* 0.2 V past the rails by the clock edge at their input.
+xdl1 ck dl1 vdd vss inv
+xdlr dl1 dl2 vss rhigh w=0.5u l=20u b=4
+xdlc dl2 vss cparasitic c=3f
+xdl2 dl2 dl3 vdd vss inv nlength=0.3u plength=0.3u
+xdl3 dl3 ckdb vdd vss inv wn=0.3u wp=0.6u
+xdl4 ckdb ckd vdd vss inv wn=0.3u wp=0.6u
+xwckd ckd vss cparasitic c=4f
+xwckdb ckdb vss cparasitic c=4f
 
-* NON-OVERLAPPING PHASE CLOCK
-* The phase flip-flop loops its output back to its input, so its two latches must never be
-* open together. Each level waits for the other to close through two inverters.
-xhigh ckdr lowd high vdd vss nor2
-xlow ckd highd low vdd vss nor2
-xhighb high highb vdd vss inv wn=0.3u wp=0.6u
-xhighd highb highd vdd vss inv
-xlowb low lowb vdd vss inv wn=0.3u wp=0.6u
-xlowd lowb lowd vdd vss inv
+* ENABLE
+* Two falling-edge stages, so en rises at a falling edge that follows a whole high phase of
+* the clock, wherever run was released.
+xen1 vdd en1b ckd ckdb rstb vdd vss latchr
+xen2 en1b en2 ckdb ckd runb vdd vss latchs
+xen3 en2 en3b ckd ckdb rstb vdd vss latchr
+xen4 en3b en ckdb ckd runb vdd vss latchs
+xenb en enb vdd vss inv
+xens1 en ensb vdd vss inv
+xens2 ensb ens vdd vss inv
+xwen en vss cparasitic c=3f
 
-xtog s sp togb vdd vss nand2
-xtogi togb tog vdd vss inv
-xphi phase phaseb vdd vss inv
-xkeep phase next togb tog vdd vss tgate
-xflip phaseb next tog togb vdd vss tgate
-xphase next phase high highb low lowb rstb vdd vss detff
+* STAGE 2 ENABLE
+* Stage 2 stays parked while byp is high, both plates low and both booster inputs low. byp
+* passes the same two falling-edge stages as run, so the park ends just after a clock edge,
+* before that half period's gap has run out.
+xbypi byp bypb vdd vss inv
+xs21 bypb s21b ckd ckdb rstb vdd vss latchr
+xs22 s21b s22 ckdb ckd runb vdd vss latchs
+xs23 s22 s23b ckd ckdb rstb vdd vss latchr
+xs24 s23b s2 ckdb ckd runb vdd vss latchs
+xs2b s2 s2b vdd vss inv
+xpark enb s2 park vdd vss nor2
+xws2 s2 vss cparasitic c=3f
+xwpark park vss cparasitic c=3f
+xwbyp byp vss cparasitic c=5f
+xwens ens vss cparasitic c=3f
 
-* BOOSTER NON-OVERLAP
-* Each side waits for the other through four slow inverters. The gap is set by this count, and
-* each booster input now leads and trails its plate by 1.0 to 2.0 ns over the corners.
-* The gap is set by this count, which must stay even and about twice the plate delay count.
-xphb phase phaseb2 vdd vss inv
-xnl phaseb2 brd blset vdd vss nand2
-xnr phase bld brset vdd vss nand2
-xdl1 blset bl1 vdd vss slow
-xdl2 bl1 bl2 vdd vss slow
-xdl3 bl2 bl3 vdd vss slow
-xdl4 bl3 bl4 vdd vss slow
-xdl5 bl4 bld vdd vss sharp
-xdr1 brset br1 vdd vss slow
-xdr2 br1 br2 vdd vss slow
-xdr3 br2 br3 vdd vss slow
-xdr4 br3 br4 vdd vss slow
-xdr5 br4 brd vdd vss sharp
+* STATE
+* The phase and the hold flag are registered, and each plate command is a NAND of the two.
+* The hold flag passes four inverters first, so when a burst restarts it changes after the
+* phase and neither command can glitch low.
+xnextp phib dphi s sb vdd vss tgate
+xkeepp phi dphi sb s vdd vss tgate
+xwdphi dphi vss cparasitic c=1f
+xphase dphi phib ckd ckdb ens vdd vss detr
+xphi phib phi vdd vss inv
+xhold sb holdb ckd ckdb ens vdd vss detr
+xhl1 holdb hl1 vdd vss inv
+xhl2 hl1 hl2 vdd vss inv
+xhl3 hl2 hl3 vdd vss inv
+xhl4 hl3 holdl vdd vss inv
+xxc phib holdl xc vdd vss nand2
+xxd phi holdl xd vdd vss nand2
 
-* PLATE DELAY
-* Two slow inverters put the plates behind the raised booster input.
-xdz1 phase z1 vdd vss slow
-xdz2 z1 z2 vdd vss slow
-xdz3 z2 z vdd vss sharp
-xzt z zt vdd vss vdd vss tgate
-xzb z zb vdd vss inv
+* TIMERS
+* One timer runs after each rising clock edge and the other after each falling one.
+xtrise ck gbr dbr vdd vss timer
+xtfall ckb gbf dbf vdd vss timer
+xgap gbr gbf gap vdd vss nand2 wn=0.15u wp=0.15u
+xdelay dbr dbf delay vdd vss nand2 wn=0.15u wp=0.15u
 
-* RUN GATING
-* Plates wait for the delayed run and drop with run itself, while the booster inputs follow run at once and drop after the delay.
-xdrun1 rstb run1 vdd vss slow
-xdrun2 run1 run2 vdd vss slow
-xdrun3 run2 rund vdd vss sharp
-xrq rstb rund runqb vdd vss nand2
-xrqi runqb runq vdd vss inv wn=0.3u wp=0.6u
-xrb rstb rund runbb vdd vss nor2
-xrbi runbb runb2 vdd vss inv
+* STAGE 1 PLATES
+xpg phi en pn vdd vss nand2
+xpbg phib en pbn vdd vss nand2
+xp pn p vdd vss inv wn=0.5u wp=1u
+xpb pbn pb vdd vss inv wn=0.5u wp=1u
 
-* OUTPUTS
-* Both plate pairs come from the same delayed phase, so stage 1 switches together with stage 2.
-xop zt runq pn vdd vss nand2
-xopb zb runq pbn vdd vss nand2
-xoq zt runq qn vdd vss nand2
-xoqb zb runq qbn vdd vss nand2
-xop2 pn p vdd vss inv wn=0.5u wp=1u
-xopb2 pbn pb vdd vss inv wn=0.5u wp=1u
-xoq2 qn q vdd vss inv wn=0.5u wp=1u
-xoqb2 qbn qb vdd vss inv wn=0.5u wp=1u
+* STAGE 2 PLATES
+* Each plate is a latch set by the gap flag once its side is commanded high, and cleared at
+* once when it is commanded low or while stage 2 is parked.
+xqbe phi holdl s2b xde vdd vss aoi21
+xxcs1 xc s2 xcsn vdd vss nand2
+xxcs2 xcsn xcs vdd vss inv
+xqset gap q xcs qn vdd vss oai21
+xq qn q vdd vss inv wn=0.5u wp=1u
+xqbset gap qb xde qbn vdd vss oai21
+xqb qbn qb vdd vss inv wn=0.5u wp=1u
 
-xobl blset runb2 bln2 vdd vss nand2
-xobr brset runb2 brn2 vdd vss nand2
-xobl2 bln2 bl vdd vss inv wn=0.5u wp=1u
-xobr2 brn2 br vdd vss inv wn=0.5u wp=1u
-
-xgo1 s gon vdd vss inv
-xgo2 gon go vdd vss inv wn=0.5u wp=1u
+* BOOSTER INPUTS
+* Each booster input is set at once when its plate is commanded high, and cleared by the
+* delay flag once the plate is commanded low.
+xlc xc enb low vdd vss nor2
+xrc xd enb row vdd vss nor2
+xbl delay lk low blx vdd vss oai21
+xlk blx lk vdd vss inv
+xbr delay rk row brx vdd vss oai21
+xrk brx rk vdd vss inv
+xblo lk park bl vdd vss nor2
+xbro rk park br vdd vss nor2
 .ends

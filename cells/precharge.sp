@@ -1,4 +1,4 @@
-.subckt precharge vdd vss v2 vout gpre byp
+.subckt precharge vdd vss v2 vout pre gpre byp
 
 * PRE-CHARGE
 * Weak on purpose: it holds v2 at vdd against leakage and bleeds v2 down on entry. Its gate
@@ -6,6 +6,23 @@
 xmp v2 gpre vdd wellp sg13_lv_pmos w=1u l=2u            $ 10 uA at 1.2 V, a 90 pF discharge in 10 us
 xsp1 wellp vdd v2 wellp sg13_lv_pmos w=0.5u l=0.13u
 xsp2 wellp v2 vdd wellp sg13_lv_pmos w=0.5u l=0.13u
+
+* STATIC KEEPER
+* The booster gate above is a stored level, right for entry and wake-up but gone after a long
+* power-down. This keeper holds v2 at vdd statically. Its gate sits one diode above ground
+* while pre is high and v2 is low, and the pull-up with its gate at vdd takes it to v2 as soon
+* as v2 passes vdd + |Vtp|, so the keeper never sees more than about 1.15 V.
+xmk v2 gk vdd wellk sg13_lv_pmos w=1u l=0.5u
+xku gk vdd v2 wellku sg13_lv_pmos w=1u l=0.13u
+xkc gk vdd km vss sg13_lv_nmos w=0.15u l=0.13u
+xks km pre kd vss sg13_lv_nmos w=0.15u l=2u             $ weak, so the pull-up wins above vdd + |Vtp|
+xwkd kd vss cparasitic c=5f
+xkd kd kd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkl km pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xsk1 wellk vdd v2 wellk sg13_lv_pmos w=0.3u l=0.13u
+xsk2 wellk v2 vdd wellk sg13_lv_pmos w=0.3u l=0.13u
+xsku1 wellku gk v2 wellku sg13_lv_pmos w=0.3u l=0.13u
+xsku2 wellku v2 gk wellku sg13_lv_pmos w=0.3u l=0.13u
 
 * BYPASS DIODE
 xmd vout vout v2 welld sg13_lv_pmos w=4u l=0.13u ng=2
@@ -19,9 +36,9 @@ xsd2 welld v2 vout welld sg13_lv_pmos w=0.5u l=0.13u
 xpb bypb byp vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnb bypb byp vss vss sg13_lv_nmos w=0.8u l=0.13u
 xcb gbyp bypb cap_cmim w=10u l=10u                     $ 150 fF, seven times the switch gate
-xdb1 b1 b1 v2 welldb1 sg13_lv_pmos w=0.5u l=0.5u        $ on level at least v2 - 3 Vsd while v2 rises
-xdb2 b2 b2 b1 welldb2 sg13_lv_pmos w=0.5u l=0.5u
-xdb3 gbyp gbyp b2 welldb3 sg13_lv_pmos w=0.5u l=0.5u
+xdb1 b1 b1 v2 welldb1 sg13_lv_pmos w=1u l=0.3u          $ on level at least v2 - 3 Vsd while v2 rises
+xdb2 b2 b2 b1 welldb2 sg13_lv_pmos w=1u l=0.3u
+xdb3 gbyp gbyp b2 welldb3 sg13_lv_pmos w=1u l=0.3u
 xmg1 gbyp vout v2 wellg1 sg13_lv_pmos w=0.3u l=0.5u    $ weak, so the bootstrap wins
 xmg2 gbyp v2 vout wellg2 sg13_lv_pmos w=0.3u l=0.5u
 xms vout gbyp v2 wells sg13_lv_pmos w=10u l=0.13u ng=5  $ 50 mV at 150 uA of wake-up current
@@ -43,6 +60,8 @@ xss2 wells v2 vout wells sg13_lv_pmos w=0.5u l=0.13u
 * has no well junction of its own, so without it a selector's well floats on junction
 * leakage alone whenever its two terminals are equal.
 xcwellp wellp vss cparasitic c=10f
+xcwellk wellk vss cparasitic c=10f
+xcwellku wellku vss cparasitic c=10f
 xcwelld welld vss cparasitic c=10f
 xcwelldb1 welldb1 vss cparasitic c=10f
 xcwelldb2 welldb2 vss cparasitic c=10f

@@ -12,9 +12,25 @@ xpb2 plate_b pbn vdd vdd sg13_lv_pmos w=40u l=0.18u ng=20
 xnb2 plate_b pbn vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * FLYING CAPACITORS
-* Top plate on the flying node, bottom plate on the driven side.
-xc1a va plate_a cap_cmim w=173.2u l=173.2u            $ 45 pF, droop of 3.5 pC is 78 mV
-xc1b vb plate_b cap_cmim w=173.2u l=173.2u
+* Nine 5 pF units each, top plate on the flying node, bottom plate on the driven side.
+xc1a1 va plate_a cap_cmim w=57.68u l=57.68u
+xc1a2 va plate_a cap_cmim w=57.68u l=57.68u
+xc1a3 va plate_a cap_cmim w=57.68u l=57.68u
+xc1a4 va plate_a cap_cmim w=57.68u l=57.68u
+xc1a5 va plate_a cap_cmim w=57.68u l=57.68u
+xc1a6 va plate_a cap_cmim w=57.68u l=57.68u
+xc1a7 va plate_a cap_cmim w=57.68u l=57.68u
+xc1a8 va plate_a cap_cmim w=57.68u l=57.68u
+xc1a9 va plate_a cap_cmim w=57.68u l=57.68u
+xc1b1 vb plate_b cap_cmim w=57.68u l=57.68u
+xc1b2 vb plate_b cap_cmim w=57.68u l=57.68u
+xc1b3 vb plate_b cap_cmim w=57.68u l=57.68u
+xc1b4 vb plate_b cap_cmim w=57.68u l=57.68u
+xc1b5 vb plate_b cap_cmim w=57.68u l=57.68u
+xc1b6 vb plate_b cap_cmim w=57.68u l=57.68u
+xc1b7 vb plate_b cap_cmim w=57.68u l=57.68u
+xc1b8 vb plate_b cap_cmim w=57.68u l=57.68u
+xc1b9 vb plate_b cap_cmim w=57.68u l=57.68u
 xbpa plate_a vss cparasitic c=0.45p                    $ bottom plate to substrate, 1% of C1
 xbpb plate_b vss cparasitic c=0.45p
 
@@ -35,7 +51,9 @@ xsb1 wellb v2 vb wellb sg13_lv_pmos w=0.5u l=0.13u
 xsb2 wellb vb v2 wellb sg13_lv_pmos w=0.5u l=0.13u
 
 * V2 RESERVOIR
-xcv2 v2 vss cap_cmim w=81.6u l=81.6u                   $ 10 pF
+* Two 5 pF units, 10 pF.
+xcv21 v2 vss cap_cmim w=57.68u l=57.68u
+xcv22 v2 vss cap_cmim w=57.68u l=57.68u
 
 * WIRE LOADS
 xwa va vss cparasitic c=60f

@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import figures  # noqa: E402
 import measure  # noqa: E402
-import pump_run  # noqa: E402
 import trim  # noqa: E402
 from test_measure import nmos, pwl, write_raw  # noqa: E402
 
@@ -27,7 +26,7 @@ def pulses(time, rises, width=50e-9):
     return level
 
 
-def steady_raw(tmp_path, supply=-100e-6, idle_supply=-12e-6, rises=(2.5e-6, 3.5e-6, 4.5e-6, 5.5e-6, 7e-6, 10e-6, 13e-6)):
+def steady_raw(tmp_path, supply=-100e-6, idle_supply=-12e-6, rises=(2.5e-6, 3.5e-6, 4.5e-6, 7e-6, 10e-6, 13e-6)):
     time = np.arange(0, 16e-6 + 1e-9, 5e-9)
     loaded = time < figures.STEADY_LOAD_STEP
     # a 100 mV sawtooth about 2.8 V while loaded, a 60 mV one about 2.81 V after
@@ -60,7 +59,7 @@ def test_steady_supply_sign_matters(tmp_path):
 
 
 def test_steady_prints_no_idle_figures_without_whole_cycles(tmp_path):
-    raw = steady_raw(tmp_path, rises=(2.5e-6, 3.5e-6, 4.5e-6, 7e-6, 10e-6))
+    raw = steady_raw(tmp_path, rises=(2.5e-6, 3.5e-6, 4.5e-6, 7e-6))
     found = dict(figures.steady(raw, [nmos("x1", "a", "0", "0")], VDD))
     assert "vout_20ua_v" in found and "ripple_0ua_mv" not in found and "idd_0ua_ua" not in found
 
@@ -73,9 +72,9 @@ def test_steady_needs_a_whole_loaded_cycle(tmp_path):
 
 def test_windows_pick_whole_cycles(tmp_path):
     raw = steady_raw(tmp_path)
-    loaded, idle = figures.load_windows(raw, VDD, 2e-6, figures.STEADY_LOAD_STEP, 2)
-    assert loaded == pytest.approx((2.5e-6, 5.5e-6), abs=6e-9)
-    assert idle == pytest.approx((7e-6, 13e-6), abs=6e-9)
+    loaded, idle = figures.load_windows(raw, VDD, 2e-6, figures.STEADY_LOAD_STEP, 1)
+    assert loaded == pytest.approx((2.5e-6, 4.5e-6), abs=6e-9)
+    assert idle == pytest.approx((7e-6, 10e-6), abs=6e-9)
 
 
 def test_wake_time_from_enable(tmp_path):
@@ -87,115 +86,69 @@ def test_wake_time_from_enable(tmp_path):
     assert found["wake_us"] == pytest.approx(1e6 * expected, rel=1e-2)
 
 
-# SEGMENTED RUNS
-
-def test_pulse_continues_as_pwl():
-    line = pump_run.continued("vclk c 0 pulse(0 {vdd} 20n 0.5n 0.5n 49.5n 100n)", 45e-9, 300e-9, 1.2)
-    words = line[line.index("(") + 1:-1].split()
-    points = [(float(words[index]), float(words[index + 1])) for index in range(0, len(words), 2)]
-    assert points[0] == (0.0, 1.2)
-    assert points[1] == pytest.approx((25e-9, 1.2)) and points[2] == pytest.approx((25.5e-9, 0.0))
-    assert points[3] == pytest.approx((75e-9, 0.0)) and points[4] == pytest.approx((75.5e-9, 1.2))
-
-
-def test_pwl_continues_from_its_level():
-    line = pump_run.continued("vrun run 0 pwl(0 0 5n 0 5.5n {vdd})", 5.25e-9, 40e-9, 1.2)
-    assert line.startswith("vrun run 0 pwl(0 0.6 ")
-    assert line.endswith("2.5e-10 1.2)")
-    assert pump_run.continued("vdd vdd 0 {vdd}", 1e-9, 2e-9, 1.2) == "vdd vdd 0 {vdd}"
-
-
-class Finished:
-    def __init__(self, log, code=0):
-        self.stdout, self.stderr, self.returncode = log, "", code
-
-
-def fake_ngspice(monkeypatch, outcomes):
-    """Each call writes a raw file of the given points of node a, then logs a stop or not."""
-    decks = []
-
-    def run(command, cwd, capture_output, text):
-        deck = Path(command[-1]).read_text()
-        decks.append(deck)
-        points, stops = outcomes[len(decks) - 1]
-        if not points:
-            return Finished("Error: no simulations run\n", 1)
-        time = np.array([1e-9 * index for index in range(points)])
-        name = __import__("re").search(r"^write (\S+)", deck, __import__("re").M)[1]
-        write_raw(Path(cwd) / name, time, {"a": 1.0 + time * 1e9, "clksrc": np.zeros(points)})
-        log = f"No. of Data Rows : {points}\n"
-        return Finished(log + ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n" if stops else ""))
-    monkeypatch.setattr(subprocess, "run", run)
-    return decks
-
-
-@pytest.fixture
-def deck_root(tmp_path):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "steady.sp").write_text(
-        "title\nvclk clksrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 49.5n 100n)\n.include cells/pump.sp\n"
-        ".ic v(a)=1\n.options method=gear\n.tran 1n 4n 0 5n uic\n.control\nwrite pump.raw\n.endc\n.end\n")
-    return tmp_path
-
-
-def test_a_stopped_run_continues_from_its_last_point(monkeypatch, deck_root):
-    decks = fake_ngspice(monkeypatch, [(3, True), (3, False)])
-    raw, used = pump_run.simulate(str(deck_root), str(deck_root), "steady", "h.spice", "n.spice")
-    assert used == pump_run.SETTINGS[:2]
-    # the restart lies one nanosecond before the last point of the stopped segment
-    assert raw.time == pytest.approx([0, 1e-9, 2e-9, 3e-9])
-    assert raw.vector("a") == pytest.approx([1, 2, 2, 3])
-    assert ".ic v(a)=2" in decks[1] and "v(clksrc)" not in decks[1]
-    assert ".tran 1n 3e-09 0 5n\n" in decks[1]
-    assert "vclk clksrc 0 pwl(0 0)" in decks[1]
-    assert f".include {deck_root}/cells/pump.sp" in decks[0]
-
-
-def test_a_run_that_never_starts_fails(monkeypatch, deck_root):
-    fake_ngspice(monkeypatch, [(0, True)] * pump_run.SEGMENTS)
-    with pytest.raises(measure.MeasureError, match="each of"):
-        pump_run.simulate(str(deck_root), str(deck_root), "steady", "h.spice", "n.spice")
-
-
-def test_a_run_without_data_counts_as_stopped():
-    assert pump_run.stopped("Error: no simulations run\n")
-    assert not pump_run.stopped("No. of Data Rows : 10\n")
-
-
 # TRIM SEARCH
 
-def fake_trim(monkeypatch, offset):
-    """Divider ratios 1 % apart and a pump that regulates fb to 0.7 V plus an offset."""
-    ratio = [0.25 * (1 - 0.01 * (code - trim.MID_CODE)) for code in range(16)]
+def divider_ratios():
+    """Ratios 1 % apart, code 8 at a quarter."""
+    return [0.25 / (1 + 0.01 * (code - trim.MID_CODE)) for code in range(16)]
+
+
+def fake_pump(offset, load_shift=0.03):
+    """A pump that sits offset above the divider's prediction at 20 uA and load_shift higher at no load."""
+    ratio = divider_ratios()
     runs = []
 
-    def means(root, folder, header, netlist, code, vdd):
+    def run(code):
         runs.append(code)
-        loaded = (0.7 + offset) / ratio[code]
-        return loaded + 0.03, loaded
-
-    monkeypatch.setattr(trim, "ratios", lambda *arguments: ratio)
-    monkeypatch.setattr(trim, "pump_means", means)
-    return runs
+        loaded = 0.7 / ratio[code] + offset
+        return loaded + load_shift, loaded
+    return run, runs
 
 
-def test_trim_centres_both_loads(monkeypatch):
-    runs = fake_trim(monkeypatch, 0.02)
-    code, (idle, loaded), (_, untrimmed) = trim.search("", "", "", "", VDD)
-    assert untrimmed == pytest.approx(0.72 / 0.25)
-    assert max(abs(idle - 2.8), abs(loaded - 2.8)) < 0.03
-    assert code < trim.MID_CODE and runs[0] == trim.MID_CODE
+def test_trim_predicts_the_code_from_the_blocks():
+    # the window centre at 0.707 V puts code 7 nearest 2.8 V
+    assert trim.predicted_code(divider_ratios(), 0.707) == 7
+    assert trim.predicted_code(divider_ratios(), 0.693) == 9
 
 
-def test_trim_moves_up_when_low(monkeypatch):
-    fake_trim(monkeypatch, -0.02)
-    code, _, _ = trim.search("", "", "", "", VDD)
-    assert code > trim.MID_CODE
+def test_trim_keeps_a_confirmed_code():
+    run, runs = fake_pump(-0.015)
+    code, (idle, loaded) = trim.search(divider_ratios(), 0.7, run)
+    assert runs == [8] and code == 8
+    assert idle == pytest.approx(2.815) and loaded == pytest.approx(2.785)
 
 
-def test_trim_edit_sets_the_code():
-    edit = trim.trim_edit(5)
-    assert edit("vtrim0 trim0 0 0") == "vtrim0 trim0 0 {vdd*1}"
-    assert edit("vtrim1 trim1 0 0") == "vtrim1 trim1 0 {vdd*0}"
-    assert edit("vtrim2 trim2 0 {vdd}") == "vtrim2 trim2 0 {vdd*1}"
-    assert edit(".tran 1n 40u 0 5n uic") == ".tran 1n 24u 0 5n uic"
+def test_trim_moves_up_when_low():
+    run, runs = fake_pump(-0.05)
+    code, means = trim.search(divider_ratios(), 0.7, run)
+    assert runs == [8, 9] and code == 9
+    assert trim.worst_error(means) < trim.worst_error(run(8))
+
+
+def test_trim_moves_down_when_high():
+    run, runs = fake_pump(0.02)
+    code, _ = trim.search(divider_ratios(), 0.7, run)
+    assert runs == [8, 7] and code == 7
+
+
+def test_trim_deck_sets_the_code(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "steady.sp").write_text(
+        "title\nvtrim3 trim3 0 {vdd}\nvtrim0 trim0 0 0\n.include cells/pump.sp\n.control\nwrite pump.raw\n.endc\n.end\n")
+    deck = trim.pump_deck(str(tmp_path), "h.spice", "n.spice", 5)
+    assert "vtrim3 trim3 0 {vdd*0}" in deck and "vtrim0 trim0 0 {vdd*1}" in deck
+    assert f".include {tmp_path}/cells/pump.sp" in deck and "write trim5.raw" in deck
+    assert deck.splitlines()[1] == ".include h.spice"
+
+
+def test_a_stopped_run_fails(tmp_path, monkeypatch):
+    class Result:
+        returncode, stdout, stderr = 0, "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n", ""
+    monkeypatch.setattr(trim.subprocess, "run", lambda *arguments, **keywords: Result())
+    with pytest.raises(measure.MeasureError, match="ngspice failed"):
+        trim.ngspice(str(tmp_path), "x.sp", "title\n.end\n")
+
+
+def test_a_missing_figure_fails():
+    with pytest.raises(measure.MeasureError, match="printed no trip_up"):
+        trim.values("trip_down = 0.69\n", ["trip_up", "trip_down"], "the threshold deck")
