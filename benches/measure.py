@@ -524,6 +524,62 @@ def forward_bias(raw, devices, start=None, stop=None, limit=FORWARD_LIMIT):
     return longest
 
 
+def census(raw, devices, start=None, stop=None, level=1.25, limit=FORWARD_LIMIT, shortest=1e-9):
+    """Every device pair above a stress level and every junction forward beyond the limit for
+    longer than the shortest time, each with its worst value and when it happened."""
+    if not devices:
+        raise MeasureError("the netlist holds no sg13_lv MOS")
+    junctions = _junctions(devices)
+    nodes = sorted({name for device in devices for name in (device.drain, device.gate, device.source, device.bulk)}
+                   | {"0"})
+    _check_nodes(raw, devices, nodes)
+    where = {name: index for index, name in enumerate(nodes)}
+    pairs = [(index, pair, where[getattr(device, first)], where[getattr(device, second)])
+             for index, device in enumerate(devices)
+             for pair, first, second in (("gs", "gate", "source"), ("gd", "gate", "drain"), ("ds", "drain", "source"))]
+    high = np.array([pair[2] for pair in pairs])
+    low = np.array([pair[3] for pair in pairs])
+    anode = np.array([where[junction[2]] for junction in junctions])
+    cathode = np.array([where[junction[3]] for junction in junctions])
+
+    peak = np.full(len(pairs), -1.0)
+    peak_time = np.full(len(pairs), np.nan)
+    longest = np.zeros(len(junctions))
+    longest_from = np.full(len(junctions), np.nan)
+    since = np.full(len(junctions), np.nan)
+    first = True
+    for time, values in _chunks(raw, nodes, start, stop):
+        magnitude = np.abs(values[:, high] - values[:, low])
+        rows = np.argmax(magnitude, axis=0)
+        best = magnitude[rows, np.arange(len(pairs))]
+        better = best > peak
+        peak[better], peak_time[better] = best[better], time[rows[better]]
+
+        excess = values[:, anode] - values[:, cathode] - limit
+        above = excess > 0
+        if first:
+            since[above[0]] = time[0]
+            first = False
+        for row, index in zip(*np.nonzero(above[1:] != above[:-1])):
+            at = _crossing(time[row], time[row + 1], excess[row, index], excess[row + 1, index])
+            if above[row + 1, index]:
+                since[index] = at
+            else:
+                if at - since[index] > longest[index]:
+                    longest[index], longest_from[index] = at - since[index], since[index]
+                since[index] = np.nan
+        end = time[-1]
+    for index in np.flatnonzero(~np.isnan(since)):
+        if end - since[index] > longest[index]:
+            longest[index], longest_from[index] = end - since[index], since[index]
+
+    stressed = sorted(((float(peak[k]), devices[pairs[k][0]].path, pairs[k][1], float(peak_time[k]))
+                       for k in np.flatnonzero(peak > level)), key=lambda row: (-row[0], row[1], row[2]))
+    forward = sorted(((float(longest[k]), devices[junctions[k][0]].path, junctions[k][1], float(longest_from[k]))
+                      for k in np.flatnonzero(longest > shortest)), key=lambda row: (-row[0], row[1], row[2]))
+    return stressed, forward
+
+
 def ripple(raw, node, start=None, stop=None):
     """Peak to peak of a node over a window, in volts."""
     low, high = math.inf, -math.inf
@@ -614,6 +670,14 @@ def _run(arguments):
         human = (f"longest forward bias: {longest.device} {longest.junction} {longest.seconds * 1e9:.4g} ns "
                  f"from {longest.time * 1e6:.6g} us" if longest.device else f"no junction forward biased beyond {arguments.limit:g} V")
         return [_print(arguments.name or "forward_ns", longest.seconds * 1e9), human]
+    if command == "census":
+        devices = read_netlist(folder / arguments.netlist, arguments.path)
+        stressed, forward = census(raw, devices, start, stop, arguments.level, FORWARD_LIMIT, arguments.shortest)
+        lines = [_print("census_stress_count", len(stressed)), _print("census_forward_count", len(forward))]
+        lines += [f"stress {volts:.3f} V {pair} {device} at {time * 1e6:.4f} us" for volts, device, pair, time in stressed]
+        lines += [f"forward {seconds * 1e9:.1f} ns {junction} {device} from {time * 1e6:.4f} us"
+                  for seconds, device, junction, time in forward]
+        return lines
     if command == "ripple":
         return [_print(arguments.name or "ripple_mv", 1e3 * ripple(raw, arguments.node, start, stop))]
     if command == "mean":
@@ -651,12 +715,16 @@ def parser():
         return command
 
     for name, text in (("stress", "largest |Vgs|, |Vgd| or |Vds| of any MOS, in V"),
-                       ("forward", "longest junction forward bias, in ns")):
+                       ("forward", "longest junction forward bias, in ns"),
+                       ("census", "every device above a stress level and every junction forward for long")):
         command = add(name, text, node=False)
         command.add_argument("--netlist", default="run.sp", help="deck in the run folder")
         command.add_argument("--path", action="append", default=[], help="folder searched for .include files (repeatable)")
         if name == "forward":
             command.add_argument("--limit", type=float, default=FORWARD_LIMIT, help="forward voltage, in V")
+        if name == "census":
+            command.add_argument("--level", type=float, default=1.25, help="stress level listed, in V")
+            command.add_argument("--shortest", type=spice_number, default=1e-9, help="shortest forward time listed")
 
     add("ripple", "peak to peak of a node, in mV")
 

@@ -1,8 +1,10 @@
 Tekstak power-down entry, re-enable during the decay, and a second power-down
 
 * SUPPLY AND INPUTS
-* Running at no load until 1 us. Disable: clock and bias stop at once, bypass and pre-charge
-* close two cycles later. Re-enable at 3 us while v2 and vout decay, disable again at 5 us.
+* Running at no load until 1.5 us. Disable: the clock stops and pre-charge closes at once,
+* while bias stays on and stage 2 stays parked so its flying nodes follow v2 down. Re-enable
+* at 3.5 us from wherever the nodes are, stage 2 started at 4.5 us, disable again at 6 us and
+* bias off at 9.5 us for the power-down state.
 vdd vdd 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 49.5n 100n)
 rclk clksrc clk 200
@@ -12,10 +14,14 @@ vtrim3 trim3 0 {vdd}
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-vrun run 0 pwl(0 0 5n 0 5.5n {vdd} 1u {vdd} 1.0005u 0 3.2u 0 3.2005u {vdd} 5u {vdd} 5.0005u 0)
-vbias bias_en 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0 3u 0 3.0005u {vdd} 5u {vdd} 5.0005u 0)
-vpre pre 0 pwl(0 0 1.2u 0 1.2005u {vdd} 3.2u {vdd} 3.2005u 0 5.2u 0 5.2005u {vdd})
-vbyp byp 0 pwl(0 0 1.2u 0 1.2005u {vdd} 4.7u {vdd} 4.7005u 0 5.2u 0 5.2005u {vdd})
+vruns runs 0 pwl(0 0 10n 0 10.5n {vdd} 1.5u {vdd} 1.5005u 0 3.5u 0 3.5005u {vdd} 6u {vdd} 6.0005u 0)
+vbiass biass 0 pwl(0 {vdd} 9.5u {vdd} 9.5005u 0)
+vpres pres 0 pwl(0 0 1.5u 0 1.5005u {vdd} 3.5u {vdd} 3.5005u 0 6u 0 6.0005u {vdd})
+vbyps byps 0 pwl(0 0 3.5u 0 3.5005u {vdd} 4.5u {vdd} 4.5005u 0)
+rrun runs run 200
+rbias biass bias_en 200
+rpre pres pre 200
+rbyp byps byp 200
 
 * PUMP
 .include cells/pump.sp
@@ -23,25 +29,13 @@ xpump vdd 0 vout clk vref trim0 trim1 trim2 trim3 pre run byp bias_en cmp pump
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 
 * RUNNING STATE
-* The run starts with every plate low and run released after 5 ns, so the clockgen starts
-* from its reset state. Each capacitor starts at its settled voltage, top plate and model node alike.
-.ic v(vout)=2.8 v(xcload.1)=2.8 v(xpump.v2)=2.38 v(xpump.xstage1.xcv2.1)=2.38
-+ v(xpump.va)={vdd} v(xpump.xstage1.xc1a.1)={vdd} v(xpump.vb)={vdd}
-+ v(xpump.xstage1.xc1b.1)={vdd} v(xpump.xstage2.vc)=2.38 v(xpump.xstage2.xc2a.1)=2.38
-+ v(xpump.xstage2.vd)=2.38 v(xpump.xstage2.xc2b.1)=2.38 v(xpump.xstage2.xcres.1)=2.8
-+ v(xpump.u)=1.4 v(xpump.xshiftu.xcls.1)=1.4 v(xpump.xshiftu.xcfix.1)=1.4 v(xpump.v)=1.4
-+ v(xpump.xshiftv.xcls.1)=1.4 v(xpump.xshiftv.xcfix.1)=1.4 v(xpump.hiu)=2.38
-+ v(xpump.xboostu.xchb.1)=2.38 v(xpump.xboostu.upb)={vdd} v(xpump.xboostu.twin)=1.18
-+ v(xpump.xboostu.xcht.1)=1.18 v(xpump.hiv)=2.38 v(xpump.xboostv.xchb.1)=2.38
-+ v(xpump.xboostv.upb)={vdd} v(xpump.xboostv.twin)=1.18 v(xpump.xboostv.xcht.1)=1.18
-+ v(xpump.gpre)=2.38 v(xpump.xboostp.xchb.1)=2.38 v(xpump.xboostp.upb)={vdd}
-+ v(xpump.xboostp.twin)=1.18 v(xpump.xboostp.xcht.1)=1.18 v(xpump.xprecharge.gbyp)=2.8
-+ v(xpump.xprecharge.xcb.1)=2.8 v(xpump.xprecharge.bypb)={vdd} v(xpump.xdivide.tap0)=0.766
-+ v(xpump.xdivide.xcap_top.1)=0.766 v(xpump.xdivide.xcap_mid.1)=0.766
-+ v(xpump.xdivide.tap15)=0.652 v(xpump.xdivide.xcap_bottom.1)=0.652 v(xpump.fb)=0.7
+* The storage nodes are held at their settled levels while the operating point is found, and
+* every other node takes its operating-point value.
+.ic v(vout)=2.8 v(xpump.v2)=2.38 v(xpump.va)={vdd} v(xpump.vb)={vdd}
++ v(xpump.xstage2.vc)=2.38 v(xpump.xstage2.vd)=2.38 v(xpump.u)=1.36 v(xpump.v)=1.36
 
-.options method=gear reltol=2e-3 vntol=1e-4
-.tran 1n 9u 0 5n uic
+.options method=gear reltol=1e-3 rshunt=1e12 gmin=1e-13
+.tran 0.1n 10u 0 0.2n
 
 .control
 set num_threads=1

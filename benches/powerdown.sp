@@ -22,7 +22,7 @@ xpump vdd 0 vout clk vref trim0 trim1 trim2 trim3 pre run byp bias_en cmp pump
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 
 * The run starts from the operating point of the power-down state.
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-13
 .tran 1n 3u
 
 .control

@@ -31,13 +31,14 @@ iload loadn 0 pwl(0 20u 5u 20u 5.01u 0)
 
 * NEAR THE SETTLED STATE
 * The storage nodes are held at their settled levels while the operating point is found,
-* and every other node, wells included, takes its operating-point value. Plates are low and
-* the booster inputs high before release, so each level shift output starts at its off level.
+* and every other node, wells included, takes its operating-point value. Before release stage 2
+* is parked, plates and booster inputs low, so each level shift output starts at its on level
+* of 4/7 v2.
 .ic v(vout)=2.8 v(xpump.v2)=2.38 v(xpump.va)={vdd} v(xpump.vb)={vdd}
-+ v(xpump.xstage2.vc)=2.38 v(xpump.xstage2.vd)=2.38 v(xpump.u)=3.43 v(xpump.v)=3.43
++ v(xpump.xstage2.vc)=2.38 v(xpump.xstage2.vd)=2.38 v(xpump.u)=1.36 v(xpump.v)=1.36
 
-.options method=gear reltol=1e-4
-.tran 0.1n 16u
+.options method=gear reltol=1e-3 rshunt=1e12 gmin=1e-13
+.tran 0.1n 16u 0 0.2n
 
 .control
 set num_threads=1

@@ -18,14 +18,12 @@ xpu1 upb in vdd vdd sg13_lv_pmos w=1.5u l=0.13u        $ NAND: pull-up on after 
 xpu2 upb late vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xnu1 upb in upx vss sg13_lv_nmos w=1.2u l=0.13u
 xnu2 upx late vss vss sg13_lv_nmos w=1.2u l=0.13u
-xwupx upx vss cparasitic c=5f                          $ keeps the stack node from being kicked below ground
-xwdnx dnx vss cparasitic c=5f
 
 * HIGH-SIDE GATE BOOTSTRAP
 * hi swings between v2 - vdd and v2. The restore device returns it to v2 once p1 is back at
 * vdd, and stays off while the pull-up is on, so the off state holds for any length of time
 * and needs no edge after a power-down.
-xchb hi upb cap_cmim w=10u l=10u                       $ 150 fF, ten times the pull-up gate
+xchb hi upb cap_cmim w=14u l=14u                       $ 300 fF, ten times the load on hi with its wiring
 xmr hi p1 v2 wellr sg13_lv_pmos w=0.5u l=0.13u          $ weak, so the kick wins
 
 * PULL-DOWN
@@ -46,26 +44,24 @@ xmkp p1 hi vdd vss sg13_lv_nmos w=2u l=0.13u            $ draws out to vdd + |Vt
 xmko vdd out p1 wellko sg13_lv_pmos w=0.5u l=0.13u
 
 * BULK SELECTORS
+* Each well also has a diode from each terminal of its device. When both terminals sit equal
+* for a long time, or rise together as v2 and vout do in a wake-up, neither selector device
+* conducts, and the diodes keep the well within a few hundred mV of them.
 xsr1 wellr v2 hi wellr sg13_lv_pmos w=0.5u l=0.13u
 xsr2 wellr hi v2 wellr sg13_lv_pmos w=0.5u l=0.13u
+xhr1 wellr wellr hi wellr sg13_lv_pmos w=0.3u l=0.13u
+xhr2 wellr wellr v2 wellr sg13_lv_pmos w=0.3u l=0.13u
 xs11 wellp1 v2 p1 wellp1 sg13_lv_pmos w=0.5u l=0.13u
 xs12 wellp1 p1 v2 wellp1 sg13_lv_pmos w=0.5u l=0.13u
+xh11 wellp1 wellp1 p1 wellp1 sg13_lv_pmos w=0.3u l=0.13u
+xh12 wellp1 wellp1 v2 wellp1 sg13_lv_pmos w=0.3u l=0.13u
 xs21 wellp2 p1 out wellp2 sg13_lv_pmos w=0.5u l=0.13u
 xs22 wellp2 out p1 wellp2 sg13_lv_pmos w=0.5u l=0.13u
+xh21 wellp2 wellp2 out wellp2 sg13_lv_pmos w=0.3u l=0.13u
+xh22 wellp2 wellp2 p1 wellp2 sg13_lv_pmos w=0.3u l=0.13u
 xsko1 wellko p1 vdd wellko sg13_lv_pmos w=0.3u l=0.13u
 xsko2 wellko vdd p1 wellko sg13_lv_pmos w=0.3u l=0.13u
-
-* WIRE LOADS
-xwo out vss cparasitic c=20f
-xwh hi vss cparasitic c=5f
-
-* WELL CAPACITANCE
-* Each n-well is estimated at 10 fF to substrate, more under the wide switches. The model
-* has no well junction of its own, so without it a selector's well floats on junction
-* leakage alone whenever its two terminals are equal.
-xcwellr wellr vss cparasitic c=10f
-xcwellp1 wellp1 vss cparasitic c=15f
-xcwellp2 wellp2 vss cparasitic c=30f
-xcwellko wellko vss cparasitic c=10f
+xhko1 wellko wellko vdd wellko sg13_lv_pmos w=0.3u l=0.13u
+xhko2 wellko wellko p1 wellko sg13_lv_pmos w=0.3u l=0.13u
 
 .ends booster

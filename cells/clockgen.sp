@@ -1,4 +1,4 @@
-.subckt clockgen vdd vss clk run byp cmp p pb q qb bl br
+.subckt clockgen vdd vss clk run byp bias_en cmp p pb q qb bl br
 
 * GATES
 * PMOS devices in the logic are 0.18 um long, which cuts their leakage at the fast corner to a third.
@@ -14,7 +14,7 @@ xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
 xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.18u
 xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.18u
 xw y vss cparasitic c=1f
-xwm mid vss cparasitic c=2f
+xwm mid vss cparasitic c=5f
 .ends
 
 .subckt nor2 a b y vdd vss
@@ -23,7 +23,7 @@ xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpb mid b vdd vdd sg13_lv_pmos w=0.3u l=0.18u
 xpa y a mid vdd sg13_lv_pmos w=0.3u l=0.18u
 xw y vss cparasitic c=1f
-xwm mid vss cparasitic c=2f
+xwm mid vss cparasitic c=5f
 .ends
 
 * y = not((a1 or a2) and b)
@@ -35,8 +35,8 @@ xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.18u
 xp2 top a2 vdd vdd sg13_lv_pmos w={wp} l=0.18u
 xp1 y a1 top vdd sg13_lv_pmos w={wp} l=0.18u
 xw y vss cparasitic c=1f
-xwm mid vss cparasitic c=2f
-xwt top vss cparasitic c=2f
+xwm mid vss cparasitic c=5f
+xwt top vss cparasitic c=5f
 .ends
 
 * y = not((a1 and a2) or b)
@@ -48,8 +48,8 @@ xpb top b vdd vdd sg13_lv_pmos w=0.3u l=0.18u
 xp1 y a1 top vdd sg13_lv_pmos w=0.3u l=0.18u
 xp2 y a2 top vdd sg13_lv_pmos w=0.3u l=0.18u
 xw y vss cparasitic c=1f
-xwm mid vss cparasitic c=2f
-xwt top vss cparasitic c=2f
+xwm mid vss cparasitic c=5f
+xwt top vss cparasitic c=5f
 .ends
 
 .subckt tgate a y on off vdd vss
@@ -122,11 +122,9 @@ xwm m vss cparasitic c=2f
 * The gap is taken from a ratioed detector at tapg. Its NMOS threshold rises towards the slow
 * corner together with the rhigh sheet, so the slower string is read at a higher voltage and
 * the two cancel. Its load is switched on only once db has fallen, which halves its static
-* current.
-* The delay is taken from a plain NOR at tap. Its tap ratio was chosen for the flattest delay
-* over the corners.
-* Each flag cuts its own detector once it has fallen, so neither draws current for the rest
-* of the half period.
+* current. The delay is taken from a plain ratioed stage at tap.
+* Neither detector has positive feedback. A latching detector flipped with picosecond time
+* constants on a slow input, which stopped the transient solver.
 .subckt timer c gb db vdd vss
 xcb c cb vdd vss inv
 xpre top c vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -139,26 +137,21 @@ xwg tapg vss cparasitic c=2f
 xwd tap vss cparasitic c=2f
 xwf far vss cparasitic c=1f
 
-xgcut gdone gb gmid vss sg13_lv_nmos w=0.3u l=0.13u
-xgdet gmid tapg vss vss sg13_lv_nmos w=0.6u l=0.13u
+xgdet gdone tapg vss vss sg13_lv_nmos w=0.6u l=0.13u
 xgsw gsup db vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xgload gdone vss gsup vdd sg13_lv_pmos w=0.15u l=8u  ; sets the detector current
-xgkeep gdone gb gsup vdd sg13_lv_pmos w=0.15u l=0.13u
 xgrst gdone cb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xginv gdone gb vdd vss inv wn=0.15u wp=0.15u nlength=0.3u plength=0.3u
-xwgm gmid vss cparasitic c=3f
 xwgs gsup vss cparasitic c=1f
-xwgd gdone vss cparasitic c=2f
+xwgd gdone vss cparasitic c=5f
 
-xdcut ddone db dmid vss sg13_lv_nmos w=0.15u l=0.13u
-xddet dmid tap vss vss sg13_lv_nmos w=0.15u l=0.13u
+xddet ddone tap vss vss sg13_lv_nmos w=0.15u l=0.13u
 xdsw dsup cb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xdload ddone tap dsup vdd sg13_lv_pmos w=0.15u l=0.5u
 xdrst ddone cb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xdinv ddone db vdd vss inv wn=0.15u wp=0.15u nlength=0.3u plength=0.3u
-xwdm dmid vss cparasitic c=3f
 xwds dsup vss cparasitic c=1f
-xwdd ddone vss cparasitic c=2f
+xwdd ddone vss cparasitic c=5f
 .ends
 
 * INPUTS
@@ -205,18 +198,25 @@ xens2 ensb ens vdd vss inv
 xwen en vss cparasitic c=3f
 
 * STAGE 2 ENABLE
-* Stage 2 stays parked while byp is high, both plates low and both booster inputs low. byp
-* passes the same two falling-edge stages as run, so the park ends just after a clock edge,
-* before that half period's gap has run out.
+* Stage 2 is parked, both plates low and both booster inputs low, while byp is high during a
+* run and while bias_en is high with run low, which is the power-down entry. The parked input
+* switches keep the flying nodes at v2 as v2 moves. byp passes the same two falling-edge
+* stages as run, so the park ends just after a clock edge, before that half period's gap has
+* run out.
 xbypi byp bypb vdd vss inv
 xs21 bypb s21b ckd ckdb rstb vdd vss latchr
 xs22 s21b s22 ckdb ckd runb vdd vss latchs
 xs23 s22 s23b ckd ckdb rstb vdd vss latchr
 xs24 s23b s2 ckdb ckd runb vdd vss latchs
 xs2b s2 s2b vdd vss inv
-xpark enb s2 park vdd vss nor2
+xbiasi bias_en biasb vdd vss inv
+xparkr enb s2 parkr vdd vss nor2
+xparke run biasb parke vdd vss nor2
+xparkn parkr parke parkn vdd vss nor2
+xpark parkn park vdd vss inv
 xws2 s2 vss cparasitic c=3f
 xwpark park vss cparasitic c=3f
+xwbias bias_en vss cparasitic c=5f
 xwbyp byp vss cparasitic c=5f
 xwens ens vss cparasitic c=3f
 

@@ -24,8 +24,4 @@ xcta tap in cap_cmim w=8.3u l=8.3u                     $ 105 fF, 3/7 of the tap 
 xctb tap v2 cap_cmim w=9.1u l=9.1u                     $ 126 fF
 xml out v2 tap vss sg13_lv_nmos w=0.3u l=0.5u
 
-* WIRE LOADS
-xwo out vss cparasitic c=10f
-xwt tap vss cparasitic c=2f
-
 .ends levelshift

@@ -1,59 +1,74 @@
 .subckt precharge vdd vss v2 vout pre gpre byp
 
 * PRE-CHARGE
-* Weak on purpose: it holds v2 at vdd against leakage and bleeds v2 down on entry. Its gate
-* comes from a booster and stays within vdd of v2.
-xmp v2 gpre vdd wellp sg13_lv_pmos w=1u l=2u            $ 10 uA at 1.2 V, a 90 pF discharge in 10 us
+* Discharges v2 on entry and holds it at vdd through a wake-up's first cycles. Its gate comes
+* from a booster and stays within vdd of v2.
+xmp v2 gpre vdd wellp sg13_lv_pmos w=4u l=1u ng=2       $ about 60 uA at Vsg = vdd, an entry of a few us
 xsp1 wellp vdd v2 wellp sg13_lv_pmos w=0.5u l=0.13u
 xsp2 wellp v2 vdd wellp sg13_lv_pmos w=0.5u l=0.13u
+xhp1 wellp wellp v2 wellp sg13_lv_pmos w=0.3u l=0.13u
+xhp2 wellp wellp vdd wellp sg13_lv_pmos w=0.3u l=0.13u
 
 * STATIC KEEPER
 * The booster gate above is a stored level, right for entry and wake-up but gone after a long
 * power-down. This keeper holds v2 at vdd statically. Its gate sits one diode above ground
 * while pre is high and v2 is low, and the pull-up with its gate at vdd takes it to v2 as soon
 * as v2 passes vdd + |Vtp|, so the keeper never sees more than about 1.15 V.
-xmk v2 gk vdd wellk sg13_lv_pmos w=1u l=0.5u
+xmk v2 gk vdd wellk sg13_lv_pmos w=4u l=0.5u ng=2         $ refills vout and v2 to vdd in 0.2 us once byp closes
 xku gk vdd v2 wellku sg13_lv_pmos w=1u l=0.13u
 xkc gk vdd km vss sg13_lv_nmos w=0.15u l=0.13u
 xks km pre kd vss sg13_lv_nmos w=0.15u l=2u             $ weak, so the pull-up wins above vdd + |Vtp|
-xwkd kd vss cparasitic c=5f
+xwkd kd vss cparasitic c=20f                       $ keeps the stack node from being kicked below ground by pre
 xkd kd kd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xkl km pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xsk1 wellk vdd v2 wellk sg13_lv_pmos w=0.3u l=0.13u
 xsk2 wellk v2 vdd wellk sg13_lv_pmos w=0.3u l=0.13u
+xhk1 wellk wellk v2 wellk sg13_lv_pmos w=0.3u l=0.13u
+xhk2 wellk wellk vdd wellk sg13_lv_pmos w=0.3u l=0.13u
 xsku1 wellku gk v2 wellku sg13_lv_pmos w=0.3u l=0.13u
 xsku2 wellku v2 gk wellku sg13_lv_pmos w=0.3u l=0.13u
+xhku1 wellku wellku v2 wellku sg13_lv_pmos w=0.3u l=0.13u
+xhku2 wellku wellku gk wellku sg13_lv_pmos w=0.3u l=0.13u
 
 * BYPASS DIODE
 xmd vout vout v2 welld sg13_lv_pmos w=4u l=0.13u ng=2
 xsd1 welld vout v2 welld sg13_lv_pmos w=0.5u l=0.13u
 xsd2 welld v2 vout welld sg13_lv_pmos w=0.5u l=0.13u
+xhd1 welld welld v2 welld sg13_lv_pmos w=0.3u l=0.13u
+xhd2 welld welld vout welld sg13_lv_pmos w=0.3u l=0.13u
 
 * BYPASS SWITCH
 * The gate rests at max(v2, vout) through its own selector pair, and byp pulls it down
-* through a bootstrap capacitor. While the switch is on, a diode chain lifts the gate with
+* through a bootstrap capacitor. While the switch is on, a two-diode chain lifts the gate with
 * v2, so the switch never sees more than about 1 V as v2 rises.
 xpb bypb byp vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnb bypb byp vss vss sg13_lv_nmos w=0.8u l=0.13u
 xcb gbyp bypb cap_cmim w=10u l=10u                     $ 150 fF, seven times the switch gate
-xdb1 b1 b1 v2 welldb1 sg13_lv_pmos w=1u l=0.3u          $ on level at least v2 - 3 Vsd while v2 rises
-xdb2 b2 b2 b1 welldb2 sg13_lv_pmos w=1u l=0.3u
-xdb3 gbyp gbyp b2 welldb3 sg13_lv_pmos w=1u l=0.3u
-xmg1 gbyp vout v2 wellg1 sg13_lv_pmos w=0.3u l=0.5u    $ weak, so the bootstrap wins
+xdb1 b1 b1 v2 welldb1 sg13_lv_pmos w=1u l=0.3u          $ on level no lower than v2 - 2 Vsd, 0.6 to 0.95 V
+xdb3 gbyp gbyp b1 welldb3 sg13_lv_pmos w=1u l=0.3u
+xmg1 gbyp vout v2 wellg1 sg13_lv_pmos w=0.15u l=4u     $ very weak, so a lagging vout in a fast wake-up cannot open the switch
 xmg2 gbyp v2 vout wellg2 sg13_lv_pmos w=0.3u l=0.5u
 xms vout gbyp v2 wells sg13_lv_pmos w=10u l=0.13u ng=5  $ 50 mV at 150 uA of wake-up current
 xsg11 wellg1 v2 gbyp wellg1 sg13_lv_pmos w=0.5u l=0.13u
 xsg12 wellg1 gbyp v2 wellg1 sg13_lv_pmos w=0.5u l=0.13u
+xhg11 wellg1 wellg1 gbyp wellg1 sg13_lv_pmos w=0.3u l=0.13u
+xhg12 wellg1 wellg1 v2 wellg1 sg13_lv_pmos w=0.3u l=0.13u
 xsg21 wellg2 vout gbyp wellg2 sg13_lv_pmos w=0.5u l=0.13u
 xsg22 wellg2 gbyp vout wellg2 sg13_lv_pmos w=0.5u l=0.13u
+xhg21 wellg2 wellg2 gbyp wellg2 sg13_lv_pmos w=0.3u l=0.13u
+xhg22 wellg2 wellg2 vout wellg2 sg13_lv_pmos w=0.3u l=0.13u
 xsb11 welldb1 v2 b1 welldb1 sg13_lv_pmos w=0.5u l=0.13u
 xsb12 welldb1 b1 v2 welldb1 sg13_lv_pmos w=0.5u l=0.13u
-xsb21 welldb2 b1 b2 welldb2 sg13_lv_pmos w=0.5u l=0.13u
-xsb22 welldb2 b2 b1 welldb2 sg13_lv_pmos w=0.5u l=0.13u
-xsb31 welldb3 b2 gbyp welldb3 sg13_lv_pmos w=0.5u l=0.13u
-xsb32 welldb3 gbyp b2 welldb3 sg13_lv_pmos w=0.5u l=0.13u
+xhb11 welldb1 welldb1 b1 welldb1 sg13_lv_pmos w=0.3u l=0.13u
+xhb12 welldb1 welldb1 v2 welldb1 sg13_lv_pmos w=0.3u l=0.13u
+xsb31 welldb3 b1 gbyp welldb3 sg13_lv_pmos w=0.5u l=0.13u
+xsb32 welldb3 gbyp b1 welldb3 sg13_lv_pmos w=0.5u l=0.13u
+xhb31 welldb3 welldb3 gbyp welldb3 sg13_lv_pmos w=0.3u l=0.13u
+xhb32 welldb3 welldb3 b1 welldb3 sg13_lv_pmos w=0.3u l=0.13u
 xss1 wells vout v2 wells sg13_lv_pmos w=0.5u l=0.13u
 xss2 wells v2 vout wells sg13_lv_pmos w=0.5u l=0.13u
+xhs1 wells wells v2 wells sg13_lv_pmos w=0.3u l=0.13u
+xhs2 wells wells vout wells sg13_lv_pmos w=0.3u l=0.13u
 
 * WELL CAPACITANCE
 * Each n-well is estimated at 10 fF to substrate, more under the wide switches. The model
@@ -64,7 +79,6 @@ xcwellk wellk vss cparasitic c=10f
 xcwellku wellku vss cparasitic c=10f
 xcwelld welld vss cparasitic c=10f
 xcwelldb1 welldb1 vss cparasitic c=10f
-xcwelldb2 welldb2 vss cparasitic c=10f
 xcwelldb3 welldb3 vss cparasitic c=10f
 xcwellg1 wellg1 vss cparasitic c=10f
 xcwellg2 wellg2 vss cparasitic c=10f

@@ -1,7 +1,7 @@
 .subckt pump vdd vss vout clk vref trim0 trim1 trim2 trim3 pre run byp bias_en cmp
 
 * CONTROL
-xclock vdd vss clk run byp cmp p pb q qb bl br clockgen
+xclock vdd vss clk run byp bias_en cmp p pb q qb bl br clockgen
 xcompare vdd vss vref fb bias_en cmp comparator
 xdivide vdd vss vout trim0 trim1 trim2 trim3 fb divider
 

@@ -31,8 +31,6 @@ xc1b6 vb plate_b cap_cmim w=57.68u l=57.68u
 xc1b7 vb plate_b cap_cmim w=57.68u l=57.68u
 xc1b8 vb plate_b cap_cmim w=57.68u l=57.68u
 xc1b9 vb plate_b cap_cmim w=57.68u l=57.68u
-xbpa plate_a vss cparasitic c=0.45p                    $ bottom plate to substrate, 1% of C1
-xbpb plate_b vss cparasitic c=0.45p
 
 * CROSS-COUPLED NMOS REFILL
 * The source sits at vdd, so body effect costs a third of the drive, hence the width.
@@ -45,26 +43,21 @@ xpoa va vb v2 wella sg13_lv_pmos w=6u l=0.13u ng=3
 xpob vb va v2 wellb sg13_lv_pmos w=6u l=0.13u ng=3
 
 * BULK SELECTORS
+* Each well also has a diode from each terminal of its device. When both terminals sit equal
+* for a long time, or rise together as v2 and vout do in a wake-up, neither selector device
+* conducts, and the diodes keep the well within a few hundred mV of them.
 xsa1 wella v2 va wella sg13_lv_pmos w=0.5u l=0.13u
 xsa2 wella va v2 wella sg13_lv_pmos w=0.5u l=0.13u
+xha1 wella wella va wella sg13_lv_pmos w=0.3u l=0.13u
+xha2 wella wella v2 wella sg13_lv_pmos w=0.3u l=0.13u
 xsb1 wellb v2 vb wellb sg13_lv_pmos w=0.5u l=0.13u
 xsb2 wellb vb v2 wellb sg13_lv_pmos w=0.5u l=0.13u
+xhb1 wellb wellb vb wellb sg13_lv_pmos w=0.3u l=0.13u
+xhb2 wellb wellb v2 wellb sg13_lv_pmos w=0.3u l=0.13u
 
 * V2 RESERVOIR
 * Two 5 pF units, 10 pF.
 xcv21 v2 vss cap_cmim w=57.68u l=57.68u
 xcv22 v2 vss cap_cmim w=57.68u l=57.68u
-
-* WIRE LOADS
-xwa va vss cparasitic c=60f
-xwb vb vss cparasitic c=60f
-xw2 v2 vss cparasitic c=80f
-
-* WELL CAPACITANCE
-* Each n-well is estimated at 10 fF to substrate, more under the wide switches. The model
-* has no well junction of its own, so without it a selector's well floats on junction
-* leakage alone whenever its two terminals are equal.
-xcwella wella vss cparasitic c=40f
-xcwellb wellb vss cparasitic c=40f
 
 .ends stage1

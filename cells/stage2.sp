@@ -28,8 +28,6 @@ xc2b5 vd plate_d cap_cmim w=57.68u l=57.68u
 xc2b6 vd plate_d cap_cmim w=57.68u l=57.68u
 xc2b7 vd plate_d cap_cmim w=57.68u l=57.68u
 xc2b8 vd plate_d cap_cmim w=57.68u l=57.68u
-xbpc plate_c vss cparasitic c=0.4p                     $ bottom plate to substrate, 1% of C2
-xbpd plate_d vss cparasitic c=0.4p
 
 * INPUT SWITCHES
 * On only inside the low-side gap and the low half that follows it, with u or v about
@@ -39,36 +37,71 @@ xmib vd v v2 welld sg13_lv_pmos w=24u l=0.13u ng=12
 
 * GATE KEEPERS
 * A switch with its gate at v2 passes the node only while it sits above v2 + |Vtp|, and a
-* diode behind it only raises the gate. The off level so follows the node through a hold of
-* any length, while the falling edge is left to the level shift.
+* diode behind it raises the gate quickly. A weak device across the diode lets the gate follow
+* a node that sags during a long high phase, slowly enough that a falling edge, which the level
+* shift handles, barely drags it.
 xkas vc v2 ka wellkas sg13_lv_pmos w=0.3u l=0.3u
 xkad u u ka wellkad sg13_lv_pmos w=0.3u l=0.3u
 xkbs vd v2 kb wellkbs sg13_lv_pmos w=0.3u l=0.3u
 xkbd v v kb wellkbd sg13_lv_pmos w=0.3u l=0.3u
+xkaw u v2 ka wellkad sg13_lv_pmos w=0.15u l=2u           $ lets the off level follow a node that sags in a hold
+xkbw v v2 kb wellkbd sg13_lv_pmos w=0.15u l=2u
+xkaf ka ka v2 wellkaf sg13_lv_pmos w=0.15u l=1u          $ keeps the middle node near v2 in power-down
+xkbf kb kb v2 wellkbf sg13_lv_pmos w=0.15u l=1u
 
 * OUTPUT SWITCHES
-* Saturated with a full vdd of gate drive, each passes 2.5 to 5 pC in the window that follows
-* the gap. The excess of v2 + vdd over vout drops here.
-xmoa vc vd vout wello sg13_lv_pmos w=3u l=0.5u
-xmob vd vc vout wellp sg13_lv_pmos w=3u l=0.5u
+* Each transfer is set by the rppd resistor in series, about 4 kOhm with the switch, so the
+* charge per transfer (3 to 4 pC in the window after the gap) varies with the sheet resistance
+* only. A switch alone would pass six times as much at the fast corner as at the slow one.
+xmoa vc vd xa wello sg13_lv_pmos w=4u l=0.13u ng=2
+xmob vd vc xb wellp sg13_lv_pmos w=4u l=0.13u ng=2
+xra xa vout vss rppd w=1u l=6.5u b=1                     $ 3.5 kOhm at 260 Ohm/sq, folded
+xrb xb vout vss rppd w=1u l=6.5u b=1
 
 * BULK SELECTORS
+* Each well also has a diode from each terminal of its device. When both terminals sit equal
+* for a long time, or rise together as v2 and vout do in a wake-up, neither selector device
+* conducts, and the diodes keep the well within a few hundred mV of them.
 xsc1 wellc v2 vc wellc sg13_lv_pmos w=0.5u l=0.13u
 xsc2 wellc vc v2 wellc sg13_lv_pmos w=0.5u l=0.13u
+xhc1 wellc wellc vc wellc sg13_lv_pmos w=0.3u l=0.13u
+xhc2 wellc wellc v2 wellc sg13_lv_pmos w=0.3u l=0.13u
 xsd1 welld v2 vd welld sg13_lv_pmos w=0.5u l=0.13u
 xsd2 welld vd v2 welld sg13_lv_pmos w=0.5u l=0.13u
+xhd1 welld welld vd welld sg13_lv_pmos w=0.3u l=0.13u
+xhd2 welld welld v2 welld sg13_lv_pmos w=0.3u l=0.13u
 xskas1 wellkas vc ka wellkas sg13_lv_pmos w=0.3u l=0.13u
 xskas2 wellkas ka vc wellkas sg13_lv_pmos w=0.3u l=0.13u
+xhkas1 wellkas wellkas ka wellkas sg13_lv_pmos w=0.3u l=0.13u
+xhkas2 wellkas wellkas vc wellkas sg13_lv_pmos w=0.3u l=0.13u
 xskad1 wellkad ka u wellkad sg13_lv_pmos w=0.3u l=0.13u
 xskad2 wellkad u ka wellkad sg13_lv_pmos w=0.3u l=0.13u
+xhkad1 wellkad wellkad u wellkad sg13_lv_pmos w=0.3u l=0.13u
+xhkad2 wellkad wellkad ka wellkad sg13_lv_pmos w=0.3u l=0.13u
 xskbs1 wellkbs vd kb wellkbs sg13_lv_pmos w=0.3u l=0.13u
 xskbs2 wellkbs kb vd wellkbs sg13_lv_pmos w=0.3u l=0.13u
+xhkbs1 wellkbs wellkbs kb wellkbs sg13_lv_pmos w=0.3u l=0.13u
+xhkbs2 wellkbs wellkbs vd wellkbs sg13_lv_pmos w=0.3u l=0.13u
 xskbd1 wellkbd kb v wellkbd sg13_lv_pmos w=0.3u l=0.13u
 xskbd2 wellkbd v kb wellkbd sg13_lv_pmos w=0.3u l=0.13u
-xso1 wello vout vc wello sg13_lv_pmos w=0.5u l=0.13u
-xso2 wello vc vout wello sg13_lv_pmos w=0.5u l=0.13u
-xsp1 wellp vout vd wellp sg13_lv_pmos w=0.5u l=0.13u
-xsp2 wellp vd vout wellp sg13_lv_pmos w=0.5u l=0.13u
+xhkbd1 wellkbd wellkbd v wellkbd sg13_lv_pmos w=0.3u l=0.13u
+xhkbd2 wellkbd wellkbd kb wellkbd sg13_lv_pmos w=0.3u l=0.13u
+xskaf1 wellkaf ka v2 wellkaf sg13_lv_pmos w=0.3u l=0.13u
+xskaf2 wellkaf v2 ka wellkaf sg13_lv_pmos w=0.3u l=0.13u
+xhkaf1 wellkaf wellkaf v2 wellkaf sg13_lv_pmos w=0.3u l=0.13u
+xhkaf2 wellkaf wellkaf ka wellkaf sg13_lv_pmos w=0.3u l=0.13u
+xskbf1 wellkbf kb v2 wellkbf sg13_lv_pmos w=0.3u l=0.13u
+xskbf2 wellkbf v2 kb wellkbf sg13_lv_pmos w=0.3u l=0.13u
+xhkbf1 wellkbf wellkbf v2 wellkbf sg13_lv_pmos w=0.3u l=0.13u
+xhkbf2 wellkbf wellkbf kb wellkbf sg13_lv_pmos w=0.3u l=0.13u
+xso1 wello xa vc wello sg13_lv_pmos w=0.5u l=0.13u
+xso2 wello vc xa wello sg13_lv_pmos w=0.5u l=0.13u
+xho1 wello wello vc wello sg13_lv_pmos w=0.3u l=0.13u
+xho2 wello wello xa wello sg13_lv_pmos w=0.3u l=0.13u
+xsp1 wellp xb vd wellp sg13_lv_pmos w=0.5u l=0.13u
+xsp2 wellp vd xb wellp sg13_lv_pmos w=0.5u l=0.13u
+xhp1 wellp wellp vd wellp sg13_lv_pmos w=0.3u l=0.13u
+xhp2 wellp wellp xb wellp sg13_lv_pmos w=0.3u l=0.13u
 
 * OUTPUT RESERVOIR
 * Six 5 pF units, 30 pF.
@@ -78,25 +111,5 @@ xcres3 vout vss cap_cmim w=57.68u l=57.68u
 xcres4 vout vss cap_cmim w=57.68u l=57.68u
 xcres5 vout vss cap_cmim w=57.68u l=57.68u
 xcres6 vout vss cap_cmim w=57.68u l=57.68u
-
-* WIRE LOADS
-xwc vc vss cparasitic c=60f
-xwd vd vss cparasitic c=60f
-xwo vout vss cparasitic c=80f
-xwu u vss cparasitic c=5f
-xwv v vss cparasitic c=5f
-
-* WELL CAPACITANCE
-* Each n-well is estimated at 10 fF to substrate, more under the wide switches. The model
-* has no well junction of its own, so without it a selector's well floats on junction
-* leakage alone whenever its two terminals are equal.
-xcwellc wellc vss cparasitic c=60f
-xcwelld welld vss cparasitic c=60f
-xcwellkas wellkas vss cparasitic c=10f
-xcwellkad wellkad vss cparasitic c=10f
-xcwellkbs wellkbs vss cparasitic c=10f
-xcwellkbd wellkbd vss cparasitic c=10f
-xcwello wello vss cparasitic c=20f
-xcwellp wellp vss cparasitic c=20f
 
 .ends stage2

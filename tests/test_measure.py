@@ -261,6 +261,30 @@ def test_forward_window_cuts_the_pulse(forward_raw):
     assert measure.forward_bias(forward_raw, devices, 9e-9, 40e-9).seconds == 0.0
 
 
+# CENSUS
+
+def test_census_lists_each_stressed_pair_once_worst_first(stress_raw):
+    devices = [nmos("xb", "d2", "g2", "s2"), nmos("xa", "d1", "g1", "s1"), pmos("xc", "d3", "g3", "0", "0")]
+    stressed, _ = measure.census(stress_raw, devices, level=1.25)
+    assert [(device, pair) for _, device, pair, _ in stressed] == [("xa", "gd"), ("xc", "ds")]
+    volts, _, _, time = stressed[0]
+    assert volts == pytest.approx(1.6, abs=1e-9) and time == pytest.approx(3e-9, abs=1e-15)
+    assert [row[1:3] for row in measure.census(stress_raw, devices[::-1], level=1.25)[0]] == \
+        [row[1:3] for row in stressed]
+    assert measure.census(stress_raw, devices, level=1.7)[0] == []
+
+
+def test_census_times_each_forward_junction(forward_raw):
+    devices = [nmos("xn", "0", "0", "0", "nbulk"), pmos("xp", "drain", "gate", "source", "well"),
+               nmos("xq", "0", "0", "0", "nbulk_short")]
+    _, forward = measure.census(forward_raw, devices)
+    assert [(device, junction) for _, device, junction, _ in forward] == [("xp", "sb"), ("xn", "bd"), ("xn", "bs")]
+    assert forward[0][0] * 1e9 == pytest.approx(PULSE_NS, abs=1e-6)
+    assert forward[1][0] == pytest.approx(3e-9, abs=2 * STEP)
+    _, shortlist = measure.census(forward_raw, devices, shortest=4e-9)
+    assert [(device, junction) for _, device, junction, _ in shortlist] == [("xp", "sb")]
+
+
 # NODE FIGURES
 
 def test_ripple_is_peak_to_peak(tmp_path):

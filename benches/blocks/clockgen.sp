@@ -30,7 +30,9 @@ vcmp cmps 0 pwl(0 {vdd} 2830n {vdd} 2830.5n 0 3230n 0 3230.5n {vdd}
 rcmp cmps cmp 1k
 
 * DEVICE
-xdut vdd vss clk run cmp p pb q qb bl br clockgen
+vbyp byp vss 0
+rbias runs bias_en 200
+xdut vdd vss clk run byp bias_en cmp p pb q qb bl br clockgen
 
 * LOADS
 .subckt plate_input a vdd vss
@@ -307,9 +309,9 @@ set nodes = ( $nodes xdut.xdelay.mid xdut.xen1.back xdut.xen1.x xdut.xen1.xfwd.m
 set nodes = ( $nodes xdut.xen4.back xdut.xen4.x xdut.xen4.xfwd.mid xdut.xgap.mid xdut.xhold.xhigh.back xdut.xhold.xhigh.x xdut.xhold.xhigh.xfwd.mid xdut.xhold.xlow.back xdut.xhold.xlow.x xdut.xhold.xlow.xfwd.mid )
 set nodes = ( $nodes xdut.xhold.yhigh xdut.xhold.ylow xdut.xlc.mid xdut.xpbg.mid xdut.xpg.mid xdut.xphase.xhigh.back xdut.xphase.xhigh.x xdut.xphase.xhigh.xfwd.mid xdut.xphase.xlow.back xdut.xphase.xlow.x )
 set nodes = ( $nodes xdut.xphase.xlow.xfwd.mid xdut.xphase.yhigh xdut.xphase.ylow xdut.xqbe.mid xdut.xqbe.top xdut.xqbset.mid xdut.xqbset.top xdut.xqset.mid xdut.xqset.top xdut.xrc.mid )
-set nodes = ( $nodes xdut.xsample.xhigh.back xdut.xsample.xhigh.x xdut.xsample.xlow.back xdut.xsample.xlow.x xdut.xsample.yhigh xdut.xsample.ylow xdut.xtfall.cb xdut.xtfall.ddone xdut.xtfall.dmid xdut.xtfall.dsup )
-set nodes = ( $nodes xdut.xtfall.far xdut.xtfall.gdone xdut.xtfall.gmid xdut.xtfall.gsup xdut.xtfall.tap xdut.xtfall.tapg xdut.xtfall.top xdut.xtrise.cb xdut.xtrise.ddone xdut.xtrise.dmid )
-set nodes = ( $nodes xdut.xtrise.dsup xdut.xtrise.far xdut.xtrise.gdone xdut.xtrise.gmid xdut.xtrise.gsup xdut.xtrise.tap xdut.xtrise.tapg xdut.xtrise.top xdut.xxc.mid xdut.xxd.mid )
+set nodes = ( $nodes xdut.xsample.xhigh.back xdut.xsample.xhigh.x xdut.xsample.xlow.back xdut.xsample.xlow.x xdut.xsample.yhigh xdut.xsample.ylow xdut.xtfall.cb xdut.xtfall.ddone xdut.xtfall.dsup )
+set nodes = ( $nodes xdut.xtfall.far xdut.xtfall.gdone xdut.xtfall.gsup xdut.xtfall.tap xdut.xtfall.tapg xdut.xtfall.top xdut.xtrise.cb xdut.xtrise.ddone )
+set nodes = ( $nodes xdut.xtrise.dsup xdut.xtrise.far xdut.xtrise.gdone xdut.xtrise.gsup xdut.xtrise.tap xdut.xtrise.tapg xdut.xtrise.top xdut.xxc.mid xdut.xxd.mid )
 let net_high = vdd_v
 let net_low = 0
 foreach net $nodes

@@ -107,7 +107,8 @@ time on 8 cores, and the whole pump ran at about 15 s of CPU per simulated micro
 
 The sign-off tool `signoff` must be installed on the machine; it is the project's sign-off,
 and only a run whose last line reads SIGNOFF PASS is signed off. ngspice 45 with the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest are needed as well.
+SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, and Python 3 with NumPy and pytest
+are needed as well.
 
 Run the main job, the whole pump at the typical corner, which prints its figures:
 
@@ -116,6 +117,11 @@ Run the main job, the whole pump at the typical corner, which prints its figures
 Run the tests, which are the project's own tests and `signoff run` on every configuration:
 
     make test
+
+`make gds` draws stage 1, stage 2, the booster and the level shift from their netlists into
+`build/gds`, and `make rules` measures LU.b and the wide-line spacing rules on them with
+`layout/rules.py`. `make test` runs both before the sign-off, and `signoff/core.toml` holds the
+drawn blocks to DRC, LVS and their block benches on the extracted netlists.
 
 `make bench BENCH=wakeup CORNER=slow` runs one bench at one corner while designing. Items
 that are not met or not built yet are listed, with their reasons, in `signoff/pending`.

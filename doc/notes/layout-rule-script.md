@@ -64,6 +64,14 @@ M1.e Metal1 at (0.415, 2.620) um: space 0.210 um over a run of 2.000 um beside a
 
 The script cannot run on a missing or unreadable file, a cell name that is not in the layout, a layout with more than one top cell when `--cell` is not given, or a cell with neither N+Activ nor any of the six metals. Such a layout never passes.
 
+## In the build
+
+`make rules` runs the script on the four drawn blocks and on the core after `make gds`, and
+fails when any of them has a violation. `make test` runs it ahead of the sign-off. The drawn
+core gives zero of both counts. The planted layout fault of the core configuration doubles the
+spacing of the ties in each island, and the script then finds the far end of the booster's
+NMOS island 21.9 um from its only tie.
+
 ## Limits
 
 The script checks LU.b and the five spacing rules above and nothing else. It does not check LU.a, LU.c or LU.d, the plain space rules M1.b, Mn.b and TM2.b, the 45-degree rules or TopMetal1. A tie counts whether or not it is contacted or connected to ground, and an N+ area counts whatever its net. The kit's deck also removes the DigiSub boundary from PWell, which the rule text does not, and we follow the rule text. Filler, pin and text datatypes are not read. Along a side, a metal edge that lies behind a nearer neighbour can still join the run, because the pairs are not shielded.
