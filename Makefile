@@ -2,10 +2,10 @@ CONFIG := signoff/tekstak.toml
 CORE := signoff/core.toml
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: main test unit signoff bench gds rules picture clean
+.PHONY: main test unit signoff bench trim crossings gds extract rules picture clean
 
 # Whole pump at the typical corner
-main:
+main: gds
 	signoff sim $(CONFIG) steady --corner tt
 
 test: unit rules signoff
@@ -20,12 +20,25 @@ signoff: gds
 # One bench at one corner, for example: make bench BENCH=wakeup CORNER=slow
 BENCH ?= steady
 CORNER ?= tt
-bench:
+bench: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Trim search at one corner, outside CI; results in doc/notes/trim-runs.md. SAMPLES=8 adds the
+# mismatch samples of the typical corner.
+SAMPLES ?= 0
+trim: gds
+	signoff sim benches/trim.toml trim --corner $(CORNER) --samples $(SAMPLES)
+
+# Every block bench at the crossings of the ranges, outside CI; results in doc/notes/crossings.md
+crossings: extract
+	python3 benches/crossings.py
 
 # Drawn blocks of the pump core, from their netlists in cells/
 gds:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+
+extract: gds
+	signoff extract $(CORE) stage1 stage2 booster levelshift -j 2
 
 # LU.b and the wide-line spacing rules on every drawn layout
 LAYOUTS := $(foreach cell,stage1 stage2 booster levelshift core,build/gds/$(cell).gds)

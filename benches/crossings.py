@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+DRAWN = ("stage1", "stage2", "booster", "levelshift")
 
 # CROSSINGS
 # name, transistors, supply, temperature, resistors and capacitors
@@ -33,17 +34,31 @@ def header(process, vdd, temp, passives):
     ])
 
 
-def deck(bench, crossing):
+def netlists():
+    """Drawn blocks from their extracted netlists, the others from their schematics."""
+    paths = []
+    for path in sorted((ROOT / "cells").glob("*.sp")):
+        if path.stem == "pump":
+            continue
+        if path.stem in DRAWN:
+            path = ROOT / "build" / "extracted" / f"{path.stem}.spice"
+            if not path.exists():
+                raise FileNotFoundError(f"{path} is missing; make crossings extracts it")
+        paths.append(path)
+    return paths
+
+
+def deck(bench, crossing, cells):
     _, process, vdd, temp, passives = crossing
     lines = bench.read_text().splitlines()
-    cells = [f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp")) if path.stem != "pump"]
-    return "\n".join([lines[0], header(process, vdd, temp, passives)] + cells + lines[1:]) + "\n"
+    includes = [f".include {path}" for path in cells]
+    return "\n".join([lines[0], header(process, vdd, temp, passives)] + includes + lines[1:]) + "\n"
 
 
-def run(folder, bench, crossing):
+def run(folder, bench, crossing, cells):
     name = f"{bench.stem}_{crossing[0]}"
     path = folder / f"{name}.sp"
-    path.write_text(deck(bench, crossing))
+    path.write_text(deck(bench, crossing, cells))
     (folder / ".spiceinit").write_text((MODELS / ".spiceinit").read_text())
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"})
@@ -57,9 +72,10 @@ def main(argv):
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
     benches = [Path(name) for name in argv[1:]] or sorted((ROOT / "benches" / "blocks").glob("*.sp"))
+    cells = netlists()
     jobs = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
     with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "2"))) as pool:
-        results = list(pool.map(lambda job: run(folder, *job), jobs))
+        results = list(pool.map(lambda job: run(folder, *job, cells), jobs))
     failures = 0
     for block, crossing, failed, figures in results:
         if failed or not figures:

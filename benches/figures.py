@@ -6,8 +6,8 @@ import sys
 import measure
 
 # TIMES OF THE DECKS' STIMULI
-STEADY_SETTLE = 2e-6        # steady: start of the 20 uA window
-STEADY_LOAD_STEP = 5e-6     # steady: the 20 uA load ends here
+STEADY_LOAD_STEP = 18e-6    # steady: no load before, 20 uA from here
+STEADY_SETTLE = 1e-6        # steady: the 20 uA window starts this long after the step
 STEADY_WINDOW = 1e-6        # steady: stress and junctions from here on
 WAKE_ENABLE = 0.5e-6        # wakeup: en rises here
 WAKE_FINAL = 2e-6           # wakeup: the last part of the run gives the final mean
@@ -24,25 +24,31 @@ def junctions_and_stress(raw, devices, start, stop):
     return [("stress_v", worst.volts), ("forward_ns", 1e9 * longest.seconds)]
 
 
-def whole_cycles(edges, cycles):
-    """First and last of cycles + 1 consecutive rising edges of cmp."""
+def whole_cycles(edges, cycles, sense="rising"):
+    """First and last of cycles + 1 consecutive edges of cmp."""
     if len(edges) < cycles + 1:
-        raise measure.MeasureError(f"{len(edges)} rising edges of cmp, {cycles + 1} needed for {cycles} whole cycles")
+        raise measure.MeasureError(f"{len(edges)} {sense} edges of cmp, {cycles + 1} needed for {cycles} whole cycles")
     return edges[0], edges[cycles]
 
 
-def load_windows(raw, vdd, settle, step, cycles, idle_optional=False):
-    """Whole cmp cycles at 20 uA between settle and the load step, and the first no-load cycles after it."""
-    edges = measure.rising_edges(raw, "cmp", vdd / 2)
-    loaded = [edge for edge in edges if settle <= edge <= step]
-    unloaded = [edge for edge in edges if edge > step]
-    if idle_optional and len(unloaded) < cycles + 1:
-        return whole_cycles(loaded, max(1, len(loaded) - 1)), None
-    return whole_cycles(loaded, max(1, len(loaded) - 1)), whole_cycles(unloaded, cycles)
+def load_windows(raw, vdd, step, settle, idle_optional=False):
+    """One whole no-load cycle before the load step, and whole cmp cycles at 20 uA from settle after it.
+
+    The no-load cycle runs from the end of the first burst to the end of the next, that is
+    between the first two falling edges of cmp, so it holds one whole decay and one burst that
+    starts from the lower threshold. The 20 uA window runs between the first and the last
+    rising edge of cmp from step + settle on.
+    """
+    rises = measure.rising_edges(raw, "cmp", vdd / 2, step + settle)
+    loaded = whole_cycles(rises, max(1, len(rises) - 1))
+    ends = measure.falling_edges(raw, "cmp", vdd / 2, START, step)
+    if idle_optional and len(ends) < 2:
+        return loaded, None
+    return loaded, whole_cycles(ends, 1, "falling")
 
 
 def steady(raw, devices, vdd):
-    (start, stop), idle = load_windows(raw, vdd, STEADY_SETTLE, STEADY_LOAD_STEP, 1, idle_optional=True)
+    (start, stop), idle = load_windows(raw, vdd, STEADY_LOAD_STEP, STEADY_SETTLE, idle_optional=True)
 
     # 20 UA WINDOW
     supply = measure.mean(raw, "vdd", start, stop, other="i(vdd)")
@@ -52,9 +58,8 @@ def steady(raw, devices, vdd):
                ("efficiency_pct", 100 * delivered / -supply)]
 
     # NO-LOAD WINDOW
-    # The first rising edge of cmp after the step starts a burst from the lower threshold,
-    # exactly as in a settled no-load cycle. A run too short for a whole cycle prints no
-    # no-load figures, so their rows stay unmeasured.
+    # A run too short for a whole no-load cycle prints no no-load figures, so their rows stay
+    # unmeasured.
     if idle is not None:
         idle_start, idle_stop = idle
         figures += [("vout_0ua_v", measure.mean(raw, "vout", idle_start, idle_stop)),

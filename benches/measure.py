@@ -602,9 +602,18 @@ def mean(raw, node, start=None, stop=None, other=None):
 
 def rising_edges(raw, node, level, start=None, stop=None):
     """Times at which a node rises through a level."""
+    return _edges(raw, node, level, start, stop, 1.0)
+
+
+def falling_edges(raw, node, level, start=None, stop=None):
+    """Times at which a node falls through a level."""
+    return _edges(raw, node, level, start, stop, -1.0)
+
+
+def _edges(raw, node, level, start, stop, sense):
     edges = []
     for time, values in _chunks(raw, [node], start, stop):
-        excess = values[:, 0] - level
+        excess = sense * (values[:, 0] - level)
         for row in np.flatnonzero((excess[:-1] < 0) & (excess[1:] >= 0)):
             edges.append(_crossing(time[row], time[row + 1], excess[row], excess[row + 1]))
     return edges

@@ -1,4 +1,4 @@
-Tekstak steady state at 20 uA and at no load
+Tekstak steady state at no load and at 20 uA
 
 * SUPPLY AND INPUTS
 * The clock enters through 200 Ohm with 0.5 ns edges and runs from the start. run is released
@@ -23,22 +23,24 @@ vbias bias_en 0 {vdd}
 xpump vdd 0 vout clk vref trim0 trim1 trim2 trim3 pre run byp bias_en cmp pump
 
 * LOAD
-* 20 uA until the load step at 5 us, then none. The ammeter carries the load current into the
-* raw file.
+* None until the load step at 18 us, then 20 uA. A no-load cycle lasts about 14 us at tt, so
+* the first two ends of a burst fall before the step. The ammeter carries the load current
+* into the raw file.
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 vload vout loadn 0
-iload loadn 0 pwl(0 20u 5u 20u 5.01u 0)
+iload loadn 0 pwl(0 0 18u 0 18.01u 20u)
 
 * NEAR THE SETTLED STATE
 * The storage nodes are held at their settled levels while the operating point is found,
 * and every other node, wells included, takes its operating-point value. Before release stage 2
 * is parked, plates and booster inputs low, so each level shift output starts at its on level
-* of 4/7 v2.
-.ic v(vout)=2.8 v(xpump.v2)=2.38 v(xpump.va)={vdd} v(xpump.vb)={vdd}
+* of 4/7 v2. vout starts 27 mV below the lower threshold at trim code 8, so the first burst
+* begins at release.
+.ic v(vout)=2.76 v(xpump.v2)=2.38 v(xpump.va)={vdd} v(xpump.vb)={vdd}
 + v(xpump.xstage2.vc)=2.38 v(xpump.xstage2.vd)=2.38 v(xpump.u)=1.36 v(xpump.v)=1.36
 
 .options method=gear reltol=1e-3 rshunt=1e12 gmin=1e-13
-.tran 0.1n 16u 0 0.2n
+.tran 0.1n 22u 0 0.2n
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ import measure
 
 TARGET = 2.8
 MID_CODE = 8
+STEP = 0.028                # nominal output step of one trim code, in V
 
 
 # DECKS
@@ -47,6 +48,12 @@ def threshold_deck(header, netlist):
         'echo "trip_up = $&trip_up"', 'echo "trip_down = $&trip_down"', ".endc", ".end"]) + "\n"
 
 
+def start_level(line, code):
+    """The bench's starting vout moved by the nominal step of the divider, 28 mV a code."""
+    level = float(re.search(r"v\(vout\)=([0-9.]+)", line)[1])
+    return level + STEP * (code - MID_CODE)
+
+
 def pump_deck(root, header, netlist, code):
     """The steady bench at this code, with absolute includes."""
     lines = open(os.path.join(root, "benches", "steady.sp")).read().splitlines()
@@ -55,6 +62,9 @@ def pump_deck(root, header, netlist, code):
         match = re.match(r"vtrim(\d) (trim\d) 0 ", line)
         if match:
             line = f"vtrim{match[1]} {match[2]} 0 {{vdd*{bits(code)[int(match[1])]}}}"
+        elif line.startswith(".ic v(vout)="):
+            # vout starts as far below this code's output as the bench starts below code 8's
+            line = re.sub(r"v\(vout\)=[0-9.]+", f"v(vout)={start_level(line, code):.4f}", line)
         elif line.startswith(".include cells/"):
             line = ".include " + os.path.join(root, line.split()[1])
         elif line.startswith("write "):
@@ -108,8 +118,8 @@ def pump_means(root, folder, header, netlist, code, vdd):
     """Mean output at no load and at 20 uA from one whole-pump run at this code."""
     ngspice(folder, f"trim{code}.sp", pump_deck(root, header, netlist, code))
     raw = measure.read_raw(os.path.join(folder, f"trim{code}.raw"))
-    (start, stop), (idle_start, idle_stop) = figures.load_windows(raw, vdd, figures.STEADY_SETTLE,
-                                                                  figures.STEADY_LOAD_STEP, 1)
+    (start, stop), (idle_start, idle_stop) = figures.load_windows(raw, vdd, figures.STEADY_LOAD_STEP,
+                                                                  figures.STEADY_SETTLE)
     means = measure.mean(raw, "vout", idle_start, idle_stop), measure.mean(raw, "vout", start, stop)
     os.remove(os.path.join(folder, f"trim{code}.raw"))
     return means

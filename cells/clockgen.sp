@@ -1,4 +1,4 @@
-.subckt clockgen vdd vss clk run byp bias_en cmp p pb q qb bl br
+.subckt clockgen vdd vss clk run byp bias_en cmp p pb q qb bl br bsw
 
 * GATES
 * PMOS devices in the logic are 0.18 um long, which cuts their leakage at the fast corner to a third.
@@ -187,11 +187,15 @@ xwckdb ckdb vss cparasitic c=4f
 
 * ENABLE
 * Two falling-edge stages, so en rises at a falling edge that follows a whole high phase of
-* the clock, wherever run was released.
-xen1 vdd en1b ckd ckdb rstb vdd vss latchr
-xen2 en1b en2 ckdb ckd runb vdd vss latchs
-xen3 en2 en3b ckd ckdb rstb vdd vss latchr
-xen4 en3b en ckdb ckd runb vdd vss latchs
+* the clock, wherever run was released. The stages are cleared only once bias_en is low as
+* well: through a power-down entry the clock is stopped and stage 1 keeps its last phase, so
+* its flying nodes stay charged and a re-enable starts from where the run stopped.
+xoff1 run bias_en offb vdd vss nor2
+xoff2 offb holdoff vdd vss inv
+xen1 vdd en1b ckd ckdb holdoff vdd vss latchr
+xen2 en1b en2 ckdb ckd offb vdd vss latchs
+xen3 en2 en3b ckd ckdb holdoff vdd vss latchr
+xen4 en3b en ckdb ckd offb vdd vss latchs
 xenb en enb vdd vss inv
 xens1 en ensb vdd vss inv
 xens2 ensb ens vdd vss inv
@@ -208,7 +212,20 @@ xs21 bypb s21b ckd ckdb rstb vdd vss latchr
 xs22 s21b s22 ckdb ckd runb vdd vss latchs
 xs23 s22 s23b ckd ckdb rstb vdd vss latchr
 xs24 s23b s2 ckdb ckd runb vdd vss latchs
-xs2b s2 s2b vdd vss inv
+
+* BYPASS SWITCH COMMAND
+* bsw holds the bypass switch on while byp is high and, after byp falls, until the same
+* clock edge that ends the park of stage 2. vout then follows v2 up to the first stage 2
+* edge, and the stage 2 output switch that is off never sees its boosted gate more than vdd
+* plus the switch drop above vout. byp itself turns the switch on, since a wake-up needs it
+* before the clock runs. The copy of byp is cleared while run is low.
+xb1 byp b1b ckd ckdb rstb vdd vss latchr
+xb2 b1b b2 ckdb ckd runb vdd vss latchs
+xb3 b2 b3b ckd ckdb rstb vdd vss latchr
+xb4 b3b b4 ckdb ckd runb vdd vss latchs
+xbswn byp b4 bswn vdd vss nor2
+xbsw bswn bsw vdd vss inv wn=0.3u wp=0.6u
+xwbsw bsw vss cparasitic c=5f
 xbiasi bias_en biasb vdd vss inv
 xparkr enb s2 parkr vdd vss nor2
 xparke run biasb parke vdd vss nor2
@@ -221,9 +238,13 @@ xwbyp byp vss cparasitic c=5f
 xwens ens vss cparasitic c=3f
 
 * STATE
-* The phase and the hold flag are registered, and each plate command is a NAND of the two.
-* The hold flag passes four inverters first, so when a burst restarts it changes after the
-* phase and neither command can glitch low.
+* The phase, the sample and the sample before it are registered. A hold first parks stage 2
+* for one half period with both plates low, so the node that was delivering is refilled to
+* v2, and then raises both plates. Both flying nodes are then fresh at v2 + vdd, so neither
+* delivers through the hold and neither output switch conducts back from vout, and at the
+* restart the plate that falls leaves a node at v2. The hold flag of the hold state passes
+* four inverters, so at a restart it clears after the run command of the new phase has risen
+* and neither command can glitch low.
 xnextp phib dphi s sb vdd vss tgate
 xkeepp phi dphi sb s vdd vss tgate
 xwdphi dphi vss cparasitic c=1f
@@ -234,8 +255,13 @@ xhl1 holdb hl1 vdd vss inv
 xhl2 hl1 hl2 vdd vss inv
 xhl3 hl2 hl3 vdd vss inv
 xhl4 hl3 holdl vdd vss inv
-xxc phib holdl xc vdd vss nand2
-xxd phi holdl xd vdd vss nand2
+xprev holdb prevb ckd ckdb ens vdd vss detr
+xprevi prevb prev vdd vss inv
+xstill holdl prev still vdd vss nor2
+xxcn phi holdb still xcn vdd vss aoi21
+xxc xcn xc vdd vss inv
+xxdn phib holdb still xdn vdd vss aoi21
+xxd xdn xd vdd vss inv
 
 * TIMERS
 * One timer runs after each rising clock edge and the other after each falling one.
@@ -253,12 +279,13 @@ xpb pbn pb vdd vss inv wn=0.5u wp=1u
 * STAGE 2 PLATES
 * Each plate is a latch set by the gap flag once its side is commanded high, and cleared at
 * once when it is commanded low or while stage 2 is parked.
-xqbe phi holdl s2b xde vdd vss aoi21
 xxcs1 xc s2 xcsn vdd vss nand2
 xxcs2 xcsn xcs vdd vss inv
+xxds1 xd s2 xdsn vdd vss nand2
+xxds2 xdsn xds vdd vss inv
 xqset gap q xcs qn vdd vss oai21
 xq qn q vdd vss inv wn=0.5u wp=1u
-xqbset gap qb xde qbn vdd vss oai21
+xqbset gap qb xds qbn vdd vss oai21
 xqb qbn qb vdd vss inv wn=0.5u wp=1u
 
 * BOOSTER INPUTS

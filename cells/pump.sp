@@ -1,7 +1,7 @@
 .subckt pump vdd vss vout clk vref trim0 trim1 trim2 trim3 pre run byp bias_en cmp
 
 * CONTROL
-xclock vdd vss clk run byp bias_en cmp p pb q qb bl br clockgen
+xclock vdd vss clk run byp bias_en cmp p pb q qb bl br bsw clockgen
 xcompare vdd vss vref fb bias_en cmp comparator
 xdivide vdd vss vout trim0 trim1 trim2 trim3 fb divider
 
@@ -19,7 +19,7 @@ xstage2 vdd vss v2 vout q qb u v stage2
 
 * PRE-CHARGE AND BYPASS
 xboostp vdd vss v2 pre gpre bp booster
-xprecharge vdd vss v2 vout pre gpre byp precharge
+xprecharge vdd vss v2 vout pre gpre bsw precharge
 
 * WIRE LOADS
 xwfb fb vss cparasitic c=15f

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
-specification and the plan and worked concrete cases through it by hand. A second reading of
-the plan and the specification gave the cases R1 to R5. Each finding below names the case
-that fails, its severity, what the design does about it and the run that shows it. Figures
-come from the runs named in the README results table.
+specification and the plan and worked concrete cases through it by reading the plan (DR1 to
+DR12). A second reading of the plan and the specification gave R1 to R5. The first whole-pump
+circuit was then reviewed by reading the waveforms of its wakeup and steady runs (RC1 to RC9),
+and the plan as changed after that circuit was reviewed by reading it again (RV1 to RV6). Each
+finding below names the case that fails, its severity, what the design does about it and the
+run that covers it. Figures come from the runs named in the README results table, all on the
+extracted core, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -18,132 +21,239 @@ come from the runs named in the README results table.
      - covering run
    * - DR1
      - A full charge-sharing transfer drops a stage 2 flying node to vout before its plate
-       falls, so stage 2 nodes swing from vout - vdd to v2 + vdd and the switches see 1.5 to
-       1.9 V.
+       falls, so the stage 2 switches see 1.5 to 1.9 V.
      - fatal
-     - The stage 2 output switches are long and narrow (1.2/0.5 um), sized to run saturated
-       and pass about 3 pC in a half period, so that the excess of v2 + vdd over vout drops
-       across them. The steady run still shows 2.06 V on them at ff, so the bound does not
-       hold at that corner yet (signoff/pending).
+     - Stage 2 breaks before it makes on the low side (RV2), and each transfer runs through
+       an rppd resistor, so a node that has delivered is refilled to v2 before the facing
+       node rises.
      - steady and wakeup, stress_v at every corner
    * - DR2
-     - A stage 2 refill draws 6 pC from v2 and sags it by 0.2 V at ff, so the next stage 1
-       edge puts 1.43 V on its cross-coupled devices.
+     - A stage 2 refill sags v2 by 0.2 V at ff, so the next stage 1 edge puts 1.43 V on its
+       cross-coupled devices.
      - serious
-     - C1 = 2 x 45 pF and Cv2 = 10 pF with the bounded stage 2 transfer.
+     - C1 = 2 x 45 pF and Cv2 = 10 pF with the resistor-limited stage 2 transfer.
      - steady, stress_v at the fast corner
    * - DR3
      - A plate held high through power-down empties its capacitor, and the first edge then
        puts 2.4 V across the cross-coupled pair.
      - fatal
-     - Every plate is low while run is low, so each capacitor holds vdd, and the first edge
-       after release is a single rising one.
+     - Every plate is low once run and bias_en are both low, so each capacitor holds vdd,
+       and the first edge after release is a single rising one.
      - wakeup, stress_v
    * - DR4
      - At the handover from the bypass diode to stage 2, vout sits one Vsd below v2, so the
-       stage 2 output switch sees about 1.8 V as its node rises at ss.
+       stage 2 output switch sees about 1.8 V.
      - fatal
-     - A bypass switch beside the diode holds vout at v2 until byp falls. Its gate is held
-       at least v2 - 3 Vsd by a diode chain while on, and rests at max(v2, vout) when off.
-       The wakeup run still shows up to 1.95 V on the stage 2 output switch at the first
-       transfers after release (signoff/pending).
+     - A 40 um bypass switch beside the diode holds vout at v2 while stage 2 is parked. It
+       opens at the clock edge that starts stage 2, so vout is at v2 when the first plate
+       rises.
      - wakeup at every corner, stress_v
    * - DR5
      - Cascodes with a fixed vdd gate leave their middle node floating, so the booster
        devices see 1.6 to 1.8 V.
      - fatal
-     - Keepers hold both middle nodes at vdd, and a break-before-make gap lets the keeper of
-       the side that turns off move out to about vdd before the other side fires. The input
-       device of each side is a sixth of its cascode, so the middle node only falls as fast
-       as out follows. A booster testbench with an ideal v2, run while designing and not kept,
-       showed every high-voltage device under 1.25 V at tt; the whole-pump runs still show forward bias on booster cascodes.
-     - steady and wakeup, stress_v
+     - Keepers hold both middle nodes, and a break-before-make gap lets the keeper of the side
+       that turns off move out before the other side fires.
+     - booster block bench on the extracted layout; steady and wakeup, stress_v
    * - DR6
      - A dead time between stage 1 plates turns the cross-coupled switches on backwards and
-       costs 8 to 60 uA, so efficiency falls to 37 to 46 %.
+       costs 8 to 60 uA.
      - serious
-     - Plates of a stage are complementary and edge-matched. The non-overlap is kept only
-       for the booster inputs against their plates.
+     - Stage 1 plates are complementary and edge-matched. The gap is kept only in stage 2,
+       where its reverse current through the output switches is a cost of its own.
      - steady, efficiency_pct at every corner
    * - DR7
      - If an input switch gate moves before its plate, vc - u reaches 1.45 V or u - vc
        1.85 V.
      - serious
-     - The booster inputs come from a cross-coupled NAND generator, each high (switch off)
-       from before its plate rises until after it falls.
-     - steady and wakeup, stress_v
+     - Each booster input rises with its plate command, at least one gap before the plate,
+       and falls a timed delay after its plate.
+     - clockgen block bench (delay and lead); steady and wakeup, stress_v
    * - DR8
-     - Gating whole clock periods gives two transfers per decision and up to 100 ns of wait,
-       about 150 to 178 mV of ripple at ff.
+     - Gating whole clock periods gives two transfers per decision and up to 100 ns of wait.
      - serious
-     - cmp is sampled on both clock edges and the plates hold their phase, so one decision
-       costs at most one extra transfer.
+     - cmp is sampled on both clock edges.
      - steady, ripple_0ua_mv and ripple_20ua_mv at every corner
    * - DR9
      - Clocked logic that toggles in power-down costs 6.4 uA at ff.
      - fatal
-     - The clock is stopped at the macro pin by a static gate that en opens. The gate is
-       part of the sequencer, which is not built yet. Until then the powerdown bench runs
-       the clock into the pump, and the clockgen stops it at its first gate while run is low.
+     - The clockgen stops the clock at its first gate while run is low. The gate at the
+       macro pin belongs to the sequencer, which is not built yet.
      - powerdown, idd_ua at the fast corner
    * - DR10
      - Power-down entry could not see when to return full pre-charge, and a gate pulled to
        0 V at v2 = 1.67 V sees 1.67 V.
      - serious
-     - The pre-charge gate comes from a booster, so it sits one vdd below v2 and never sees
-       more than vdd. The entry is therefore soft by itself and ends near v2 = vdd + |Vtp|.
-       The remaining decay to vdd is not sequenced yet.
-     - pdentry, stress_v and forward_ns
+     - The pre-charge gate comes from a booster, one vdd below v2, and a static keeper with
+       a protected gate ends the decay at vdd. The count that the sequencer will use is not
+       built yet.
+     - pdentry, stress_v and forward_ns (project rows)
    * - DR11
      - The steady and trim runs were shorter than one no-load burst cycle.
      - serious
-     - Both benches start near the settled state and measure whole cycles between rising
-       edges of cmp, two for steady and one for each trim run. A steady run too short for
-       two no-load cycles prints no no-load figures.
-     - steady; trim is written but not run in CI (signoff/pending)
+     - The steady bench starts just under the lower threshold at no load and measures one
+       whole no-load cycle, between the ends of two bursts, before a step to 20 uA. One
+       cycle rather than two keeps the run at 22 us.
+     - steady at every corner; trim runs outside CI (signoff/pending)
    * - DR12
      - The two load means differ by 31 to 36 mV, so a code chosen from one load leaves
        50 mV of error.
      - minor
      - The trim search centres both loads and tries the neighbouring code when the centre
        misses by more than half a step.
-     - trim, vout_0ua_v and vout_20ua_v, not run in CI yet (signoff/pending)
+     - trim, outside CI (signoff/pending)
    * - R1
-     - Holding the plates does not stop a transfer. The raised stage 2 node keeps
-       discharging into vout until it equals vout, 26 pC instead of 3.5 pC, and the next
-       edge puts about 1.9 V on the cross-coupled gates.
+     - Holding the plates does not stop a transfer, so a held node keeps delivering and the
+       restart edge overstresses the output switches.
      - fatal
-     - The last stage of each stage 2 plate driver has split gates. While the sampled cmp
-       is low the pull-up of the raised plate is off, so the plate follows its node down and
-       the capacitor keeps its charge. On release the plate is first driven up again, and
-       the phase moves one edge later.
-     - steady, ripple and stress_v at every corner
+     - A hold parks stage 2 for one half period, then raises both plates, so both nodes are
+       fresh and neither delivers. The two earlier holds and their failures are in the stage
+       2 hold note.
+     - steady and wakeup, stress_v at every corner
    * - R2
-     - The ripple rows are taken on the schematic, although the requirement binds the
-       extracted core, so a drawn core with skewed edges could pass unseen.
+     - Ripple taken on the schematic would let a drawn core with skewed edges pass unseen.
      - serious
-     - Not built yet. Once the core is drawn, steady runs at all three corners with the
-       extracted core inside the whole pump, and both ripple figures come from that run.
-     - listed in signoff/pending
+     - Every whole-pump bench takes stage 1, stage 2, the boosters and the level shifts from
+       their extracted layouts.
+     - steady at every corner, ripple rows
    * - R3
      - Charge trapped on the stage 2 capacitors after power-down entry puts about 1.8 V
        across the switches at the next wake-up.
      - serious
-     - Still open. u and v must be pulled down with v2 during entry, and wakeup must start
-       from a simulated disable. pdentry disables, re-enables during the decay and disables
-       again, but a wake-up from a completed entry is not simulated yet.
-     - pdentry, stress_v; listed in signoff/pending
+     - Stage 2 is parked through entry, so its nodes and input switch gates follow v2 down.
+       A wake-up after a simulated entry is not run; the wakeup bench starts from the
+       operating point of power-down.
+     - pdentry, stress_v
    * - R4
-     - The asynchronous clock gate can pass a runt pulse into the sequencer when en rises
-       just before a clock edge.
+     - The asynchronous clock gate can pass a runt pulse into the sequencer.
      - serious
-     - Not built yet. The gate's enable will pass through a latch that is transparent while
-       clk is low.
+     - Not built yet. The gate's enable will pass a latch that is transparent while clk is
+       low.
      - listed in signoff/pending
    * - R5
-     - A powered-down comparator that parks its output low reads as output good, so pgood
-       could rise at vout = 1.2 V.
+     - A powered-down comparator that parks its output low reads as output good.
      - serious
-     - The comparator forces cmp high while bias_en is low. The sequencer, not built yet,
-       must reset its synchroniser high and ignore cmp until the pump is released.
-     - comparator block bench (out in power-down); pgood listed in signoff/pending
+     - The comparator forces cmp high while bias_en is low. The sequencer must reset its
+       synchroniser high and ignore cmp until release.
+     - comparator block bench; pgood listed in signoff/pending
+   * - RC1
+     - Wake-up at tt, 722 to 772 ns: the stage 2 input switch gate sat at 1.14 V with its node
+       at 2.14 V and v2 at 1.39 V, so the switch conducted backwards into v2, the node fell
+       to 0.57 V and the output switches saw 1.95 V. The off state rested on the level
+       shift's stored charge.
+     - fatal
+     - The level shift sets its on level from a resistive divider of v2 on every low phase
+       and kicks the gate to about 0.15 V under the node's high level, and a one-way keeper
+       (a switch gated by v2 in series with a diode) holds the gate at its node's high level
+       for as long as the node stays above v2 + abs(Vtp) (level shift on level note).
+     - wakeup at every corner, stress_v; census in the census note
+   * - RC2
+     - Steady at ff after a no-load hold: the level shift output had decayed to 2.11 V with
+       v2 at 2.26 V, and at the burst start the node returned charge to v2 and the next edge
+       put 2.06 V on an output switch.
+     - fatal
+     - The one-way keeper holds the gate through a hold of any length, and a hold now refills
+       both stage 2 nodes and raises both plates, so neither node delivers through the hold
+       (stage 2 hold note). At ff a stage 2 input switch still sees 1.355 V gate-drain at a
+       hold entry, where the level shift holds its gate at the node's earlier high level
+       while the node falls: open, in signoff/pending.
+     - steady at every corner with a no-load hold of about 17 us, stress_v and ripple_0ua_mv
+   * - RC3
+     - Current-limited output transfers cannot hold the stress budget during a fast
+       wake-up and carry the wake-up charge at ss.
+     - serious
+     - Stage 2 breaks before it makes on the low side (a gap of about 27 ns at tt) and holds
+       with both plates high, and a resistor in series with each output switch bounds the
+       transfer. Stage 1 has no gap; early in a fast wake-up its refill NMOS sees 1.376 V
+       gate-source: open, in signoff/pending.
+     - wakeup at every corner, stress_v
+   * - RC4
+     - Clockgen stack nodes beside the current-starved delays were kicked about 0.3 V past
+       the rails, 1.50 to 1.53 V drain-source at tt and ss.
+     - serious
+     - The delays are rhigh interval timers into plain gates, with no starved stacks and no
+       positive feedback (clockgen timers note). The largest clockgen figures left are
+       1.29 V at tt and 1.349 V at ff, on the timer switches and the booster input latches.
+     - clockgen block bench, stress; wakeup and steady census
+   * - RC5
+     - The level shift upper clamp (1.54 V), the booster restore pair and its selectors
+       (1.52 V), the booster cascode (1.55 V at ss) and the bypass switch (1.51 V at ss)
+       exceeded the limit.
+     - serious
+     - The level shift has no clamps (resistive on level), the booster restore is a
+       cross-coupled pair driven from p1 and the old side is turned off first (booster
+       cascode note), and the bypass switch closes two cycles before release with its gate
+       kick bound by two diodes from v2 (bypass switch note). None of these devices is over
+       1.30 V at tt or ss.
+     - wakeup at every corner, stress_v; census
+   * - RC6
+     - Wells started at 0 V under uic, and several stayed forward through the whole
+       power-down phase, hiding the design's own forward-bias intervals.
+     - serious
+     - The wakeup, powerdown and pdentry benches start from the DC operating point of the
+       power-down state, and steady from an operating point with .ic on the storage nodes
+       only (power-down operating point note). Each well has a diode from each of its
+       device's terminals, so it cannot lag them (well diodes note).
+     - wakeup, pdentry and steady at every corner, forward_ns
+   * - RC7
+     - The figures were not converged: gear at reltol 2e-3 put the wake-up vout 76 mV under
+       the converged solution and moved the wake time by 4 %, and segment restarts gave
+       different stress figures.
+     - serious
+     - Every bench is one continuous run with gear at reltol 1e-3 and a step of at most
+       0.2 ns. Runs at half that tolerance are recorded in the solver setting note.
+     - solver setting note
+   * - RC8
+     - The accuracy rows printed no figure because no trim bench ran in CI.
+     - serious
+     - The trim bench exists (benches/trim.toml, make trim) and chooses each code from block
+       runs, then confirms it on the whole pump. It does not run in CI: each corner and
+       sample needs one or two whole-pump runs of about 45 minutes of CPU on the extracted
+       core. Open, in signoff/pending.
+     - trim, outside CI (trim runs note)
+   * - RC9
+     - Power-down current was 0.992 uA at ff against 1 uA, and wake-up 4.47 us at ss.
+     - minor
+     - Power-down current is now 0.730 uA at ff and wake-up 2.27 us at ss. Both moved with
+       the circuit changes of the other rows; no change was made for them alone, and their
+       shares were not measured apart.
+     - powerdown at ff; wakeup at ss
+   * - RV1
+     - A frozen hold leaves the high stage 2 node joined to vout; the restart puts 2.24 V
+       across an output switch at ff.
+     - fatal
+     - As R1. Holding both plates high as the plan proposed still failed, since the node that
+       had delivered stood lower than the fresh one (stage 2 hold note).
+     - steady at every corner, stress_v and ripple_0ua_mv
+   * - RV2
+     - Refill during the same edge cannot hold the stage 2 budget at ff.
+     - serious
+     - Low-side gap of about 27 ns from a timer after each clock edge. Stage 1 has no gap and
+       keeps its droop by its share of the charge; early in a fast wake-up that share is too
+       large (stage 1 refill device, signoff/pending).
+     - steady and wakeup, stress_v; stage 1 devices named in the census
+   * - RV3
+     - A keeper gated by v2 drags the input switch gate down with its node.
+     - serious
+     - The keeper is a switch in series with a diode, so it only raises the gate, and the on
+       level comes from a resistive divider from v2, not from clamps.
+     - levelshift block bench at every corner: on level 0.946 V under v2 at ss, and 1.00 uA
+       drawn from v2 by one level shift at ff (0.63 uA at tt); wakeup at ss, stress_v
+   * - RV4
+     - Closing the bypass switch at power-down entry dumps vout into v2.
+     - serious
+     - The bypass switch is open through entry; only byp closes it.
+     - pdentry, stress_v
+   * - RV5
+     - The current-limited route breaks ripple and wake-up at ss.
+     - serious
+     - Dropped. C1 and C2 keep their sizes, and a resistor in series with each stage 2
+       output switch bounds the transfer at the fast corner.
+     - wakeup at the slow corner; steady ripple rows
+   * - RV6
+     - The CPU time of the benches exceeds the 30 minute aim.
+     - minor
+     - Still open. The whole pump on the extracted core runs at about 120 s of CPU per
+       simulated us, so steady (22 us) takes about 45 minutes at each corner, and trim runs
+       outside CI.
+     - CI wall time, recorded in the README

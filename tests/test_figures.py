@@ -18,7 +18,12 @@ VDD = 1.2
 
 # HELPERS
 
-def pulses(time, rises, width=50e-9):
+WIDTH = 50e-9
+IDLE_RISES = (1e-6, 4e-6, 7e-6)
+LOADED_RISES = (19.5e-6, 20.5e-6, 21.5e-6)
+
+
+def pulses(time, rises, width=WIDTH):
     """cmp high for a short time after each rising edge."""
     level = np.zeros_like(time)
     for rise in rises:
@@ -26,12 +31,14 @@ def pulses(time, rises, width=50e-9):
     return level
 
 
-def steady_raw(tmp_path, supply=-100e-6, idle_supply=-12e-6, rises=(2.5e-6, 3.5e-6, 4.5e-6, 7e-6, 10e-6, 13e-6)):
-    time = np.arange(0, 16e-6 + 1e-9, 5e-9)
-    loaded = time < figures.STEADY_LOAD_STEP
-    # a 100 mV sawtooth about 2.8 V while loaded, a 60 mV one about 2.81 V after
+def steady_raw(tmp_path, supply=-100e-6, idle_supply=-12e-6, rises=IDLE_RISES + LOADED_RISES):
+    time = np.arange(0, 22e-6 + 1e-9, 5e-9)
+    loaded = time >= figures.STEADY_LOAD_STEP
+    # a 60 mV sawtooth about 2.81 V of period 3 us at no load, starting where a burst ends,
+    # and a 100 mV one of period 1 us about 2.8 V at 20 uA
+    idle_phase = ((time - IDLE_RISES[0] - WIDTH) / 3e-6) % 1.0
     phase = (time * 1e6) % 1.0
-    vout = np.where(loaded, 2.75 + 0.1 * phase, 2.78 + 0.06 * phase)
+    vout = np.where(loaded, 2.75 + 0.1 * phase, 2.78 + 0.06 * idle_phase)
     vectors = {"vout": vout, "cmp": pulses(time, rises), "vdd": np.full_like(time, VDD),
                "i(vdd)": np.where(loaded, supply, idle_supply), "i(vload)": np.where(loaded, 20e-6, 0.0),
                "a": np.full_like(time, 1.0)}
@@ -59,22 +66,28 @@ def test_steady_supply_sign_matters(tmp_path):
 
 
 def test_steady_prints_no_idle_figures_without_whole_cycles(tmp_path):
-    raw = steady_raw(tmp_path, rises=(2.5e-6, 3.5e-6, 4.5e-6, 7e-6))
+    raw = steady_raw(tmp_path, rises=IDLE_RISES[:1] + LOADED_RISES)
     found = dict(figures.steady(raw, [nmos("x1", "a", "0", "0")], VDD))
     assert "vout_20ua_v" in found and "ripple_0ua_mv" not in found and "idd_0ua_ua" not in found
 
 
 def test_steady_needs_a_whole_loaded_cycle(tmp_path):
-    raw = steady_raw(tmp_path, rises=(2.5e-6, 7e-6, 10e-6, 13e-6))
+    raw = steady_raw(tmp_path, rises=IDLE_RISES + LOADED_RISES[:1])
     with pytest.raises(measure.MeasureError, match="rising edges"):
         figures.steady(raw, [nmos("x1", "a", "0", "0")], VDD)
 
 
 def test_windows_pick_whole_cycles(tmp_path):
     raw = steady_raw(tmp_path)
-    loaded, idle = figures.load_windows(raw, VDD, 2e-6, figures.STEADY_LOAD_STEP, 1)
-    assert loaded == pytest.approx((2.5e-6, 4.5e-6), abs=6e-9)
-    assert idle == pytest.approx((7e-6, 10e-6), abs=6e-9)
+    loaded, idle = figures.load_windows(raw, VDD, figures.STEADY_LOAD_STEP, figures.STEADY_SETTLE)
+    assert loaded == pytest.approx((19.5e-6, 21.5e-6), abs=6e-9)
+    assert idle == pytest.approx((1.05e-6, 4.05e-6), abs=6e-9)
+
+
+def test_windows_need_two_ends_of_a_burst(tmp_path):
+    raw = steady_raw(tmp_path, rises=IDLE_RISES[:1] + LOADED_RISES)
+    with pytest.raises(measure.MeasureError, match="falling edges"):
+        figures.load_windows(raw, VDD, figures.STEADY_LOAD_STEP, figures.STEADY_SETTLE)
 
 
 def test_wake_time_from_enable(tmp_path):
@@ -134,9 +147,12 @@ def test_trim_moves_down_when_high():
 def test_trim_deck_sets_the_code(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "steady.sp").write_text(
-        "title\nvtrim3 trim3 0 {vdd}\nvtrim0 trim0 0 0\n.include cells/pump.sp\n.control\nwrite pump.raw\n.endc\n.end\n")
+        "title\nvtrim3 trim3 0 {vdd}\nvtrim0 trim0 0 0\n.include cells/pump.sp\n"
+        ".ic v(vout)=2.76 v(xpump.v2)=2.38\n.control\nwrite pump.raw\n.endc\n.end\n")
     deck = trim.pump_deck(str(tmp_path), "h.spice", "n.spice", 5)
     assert "vtrim3 trim3 0 {vdd*0}" in deck and "vtrim0 trim0 0 {vdd*1}" in deck
+    # three codes below 8, the start moves down by three steps of 28 mV
+    assert ".ic v(vout)=2.6760 v(xpump.v2)=2.38" in deck
     assert f".include {tmp_path}/cells/pump.sp" in deck and "write trim5.raw" in deck
     assert deck.splitlines()[1] == ".include h.spice"
 

@@ -312,6 +312,15 @@ def test_rising_edges_only(tmp_path):
     assert measure.rising_edges(raw, "cmp", 0.6, 5e-9) == pytest.approx([12.5e-9], abs=1e-15)
 
 
+def test_falling_edges_only(tmp_path):
+    time = grid(30e-9)
+    clock = pwl(time, (0, 0), (2e-9, 0), (3e-9, 1.2), (7e-9, 1.2), (8e-9, 0), (12e-9, 0), (13e-9, 1.2), (30e-9, 1.2))
+    raw = measure.read_raw(write_raw(tmp_path / "f.raw", time, {"cmp": clock}))
+    assert measure.falling_edges(raw, "cmp", 0.6) == pytest.approx([7.5e-9], abs=1e-15)
+    assert measure.falling_edges(raw, "cmp", 0.3) == pytest.approx([7.75e-9], abs=1e-15)
+    assert measure.falling_edges(raw, "cmp", 0.6, 10e-9) == []
+
+
 def test_wake_time(tmp_path):
     time = grid(5e-6, 1e-9)
     vout = pwl(time, (0, 1.0), (1e-6, 1.0), (3e-6, 2.8), (5e-6, 2.8))

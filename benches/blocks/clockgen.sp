@@ -32,7 +32,7 @@ rcmp cmps cmp 1k
 * DEVICE
 vbyp byp vss 0
 rbias runs bias_en 200
-xdut vdd vss clk run byp bias_en cmp p pb q qb bl br clockgen
+xdut vdd vss clk run byp bias_en cmp p pb q qb bl br bsw clockgen
 
 * LOADS
 .subckt plate_input a vdd vss
@@ -50,6 +50,7 @@ xlq q vload vss plate_input
 xlqb qb vload vss plate_input
 xlbl bl vload vss booster_input
 xlbr br vload vss booster_input
+xlbsw bsw vload vss booster_input
 
 .options method=gear reltol=1e-4
 .tran 1n 5450n
@@ -274,13 +275,23 @@ foreach out p pb q qb bl br
 end
 
 * HOLD RULE
-* From 40 ns after the clock edge that begins a hold until the edge that ends it, both plates
-* and both booster inputs stay high. The 40 ns cover the largest gap and the 2.5 ns from the
-* clock edge to the plate command.
+* Through the half period after the clock edge that begins a hold, from 20 ns on, both plates
+* and both booster inputs are low. From 90 ns after that edge until the edge that ends the
+* hold, all four are high. The margins cover the largest delay and gap and the 2.5 ns from
+* the clock edge to the plate command.
 let violations = 0
-foreach window 2900.25n 3900.25n 5000.25n
-  let t_from = $window
-  let t_to = t_from + 160n
+foreach begin 2860.25n 3860.25n 4960.25n
+  let t_from = $begin + 20n
+  let t_to = $begin + 48n
+  foreach out q qb bl br
+    let v_max = -1
+    meas tran v_max max v($out) from=$&t_from to=$&t_to
+    if v_max > vh
+      let violations = violations + 1
+    end
+  end
+  let t_from = $begin + 90n
+  let t_to = $begin + 200n
   foreach out q qb bl br
     let v_min = -1
     meas tran v_min min v($out) from=$&t_from to=$&t_to
@@ -300,18 +311,25 @@ let idd_run_low_na = -1e9*idd_run_low
 * Every device of the block sits between two of these nets or a net and a rail, so the
 * highest net voltage and the largest drop of a net below vdd bound its |Vgs|, |Vgd| and
 * |Vds| as long as its other terminal is within the rails.
-set nodes = ( xdut.ck xdut.ckb xdut.ckd xdut.ckdb xdut.ckn xdut.cmpb xdut.dbf xdut.dbr xdut.delay xdut.dl1 )
-set nodes = ( $nodes xdut.dl2 xdut.dl3 xdut.dphi xdut.en xdut.en1b xdut.en2 xdut.en3b xdut.enb xdut.ens xdut.ensb )
-set nodes = ( $nodes xdut.gap xdut.gbf xdut.gbr xdut.hl1 xdut.hl2 xdut.hl3 xdut.holdb xdut.holdl xdut.lk xdut.low )
-set nodes = ( $nodes xdut.pbn xdut.phi xdut.phib xdut.pn xdut.qbn xdut.qn xdut.rk xdut.row xdut.rstb xdut.runb )
-set nodes = ( $nodes xdut.s xdut.sb xdut.xbl.mid xdut.xbl.top xdut.xbr.mid xdut.xbr.top xdut.xc xdut.xckg.mid xdut.xd xdut.xde )
-set nodes = ( $nodes xdut.xdelay.mid xdut.xen1.back xdut.xen1.x xdut.xen1.xfwd.mid xdut.xen2.back xdut.xen2.x xdut.xen2.xfwd.mid xdut.xen3.back xdut.xen3.x xdut.xen3.xfwd.mid )
-set nodes = ( $nodes xdut.xen4.back xdut.xen4.x xdut.xen4.xfwd.mid xdut.xgap.mid xdut.xhold.xhigh.back xdut.xhold.xhigh.x xdut.xhold.xhigh.xfwd.mid xdut.xhold.xlow.back xdut.xhold.xlow.x xdut.xhold.xlow.xfwd.mid )
-set nodes = ( $nodes xdut.xhold.yhigh xdut.xhold.ylow xdut.xlc.mid xdut.xpbg.mid xdut.xpg.mid xdut.xphase.xhigh.back xdut.xphase.xhigh.x xdut.xphase.xhigh.xfwd.mid xdut.xphase.xlow.back xdut.xphase.xlow.x )
-set nodes = ( $nodes xdut.xphase.xlow.xfwd.mid xdut.xphase.yhigh xdut.xphase.ylow xdut.xqbe.mid xdut.xqbe.top xdut.xqbset.mid xdut.xqbset.top xdut.xqset.mid xdut.xqset.top xdut.xrc.mid )
-set nodes = ( $nodes xdut.xsample.xhigh.back xdut.xsample.xhigh.x xdut.xsample.xlow.back xdut.xsample.xlow.x xdut.xsample.yhigh xdut.xsample.ylow xdut.xtfall.cb xdut.xtfall.ddone xdut.xtfall.dsup )
-set nodes = ( $nodes xdut.xtfall.far xdut.xtfall.gdone xdut.xtfall.gsup xdut.xtfall.tap xdut.xtfall.tapg xdut.xtfall.top xdut.xtrise.cb xdut.xtrise.ddone )
-set nodes = ( $nodes xdut.xtrise.dsup xdut.xtrise.far xdut.xtrise.gdone xdut.xtrise.gsup xdut.xtrise.tap xdut.xtrise.tapg xdut.xtrise.top xdut.xxc.mid xdut.xxd.mid )
+set nodes = ( xdut.b1b xdut.b2 xdut.b3b xdut.b4 xdut.biasb xdut.blx xdut.brx xdut.bswn xdut.bypb xdut.ck )
+set nodes = ( $nodes xdut.ckb xdut.ckd xdut.ckdb xdut.ckn xdut.cmpb xdut.dbf xdut.dbr xdut.delay xdut.dl1 xdut.dl2 )
+set nodes = ( $nodes xdut.dl3 xdut.dphi xdut.en xdut.en1b xdut.en2 xdut.en3b xdut.enb xdut.ens xdut.ensb xdut.gap )
+set nodes = ( $nodes xdut.gbf xdut.gbr xdut.hl1 xdut.hl2 xdut.hl3 xdut.holdb xdut.holdl xdut.holdoff xdut.lk xdut.low )
+set nodes = ( $nodes xdut.offb xdut.park xdut.parke xdut.parkn xdut.parkr xdut.pbn xdut.phi xdut.phib xdut.pn xdut.prev )
+set nodes = ( $nodes xdut.prevb xdut.qbn xdut.qn xdut.rk xdut.row xdut.rstb xdut.runb xdut.s xdut.s2 xdut.s21b )
+set nodes = ( $nodes xdut.s22 xdut.s23b xdut.sb xdut.still xdut.xb1.back xdut.xb1.x xdut.xb1.xfwd.mid xdut.xb2.back xdut.xb2.x xdut.xb2.xfwd.mid )
+set nodes = ( $nodes xdut.xb3.back xdut.xb3.x xdut.xb3.xfwd.mid xdut.xb4.back xdut.xb4.x xdut.xb4.xfwd.mid xdut.xbl.mid xdut.xbl.top xdut.xblo.mid xdut.xbr.mid )
+set nodes = ( $nodes xdut.xbr.top xdut.xbro.mid xdut.xbswn.mid xdut.xc xdut.xckg.mid xdut.xcn xdut.xcs xdut.xcsn xdut.xd xdut.xdelay.mid )
+set nodes = ( $nodes xdut.xdn xdut.xds xdut.xdsn xdut.xen1.back xdut.xen1.x xdut.xen1.xfwd.mid xdut.xen2.back xdut.xen2.x xdut.xen2.xfwd.mid xdut.xen3.back )
+set nodes = ( $nodes xdut.xen3.x xdut.xen3.xfwd.mid xdut.xen4.back xdut.xen4.x xdut.xen4.xfwd.mid xdut.xgap.mid xdut.xhold.xhigh.back xdut.xhold.xhigh.x xdut.xhold.xhigh.xfwd.mid xdut.xhold.xlow.back )
+set nodes = ( $nodes xdut.xhold.xlow.x xdut.xhold.xlow.xfwd.mid xdut.xhold.yhigh xdut.xhold.ylow xdut.xlc.mid xdut.xoff1.mid xdut.xparke.mid xdut.xparkn.mid xdut.xparkr.mid xdut.xpbg.mid )
+set nodes = ( $nodes xdut.xpg.mid xdut.xphase.xhigh.back xdut.xphase.xhigh.x xdut.xphase.xhigh.xfwd.mid xdut.xphase.xlow.back xdut.xphase.xlow.x xdut.xphase.xlow.xfwd.mid xdut.xphase.yhigh xdut.xphase.ylow xdut.xprev.xhigh.back )
+set nodes = ( $nodes xdut.xprev.xhigh.x xdut.xprev.xhigh.xfwd.mid xdut.xprev.xlow.back xdut.xprev.xlow.x xdut.xprev.xlow.xfwd.mid xdut.xprev.yhigh xdut.xprev.ylow xdut.xqbset.mid xdut.xqbset.top xdut.xqset.mid )
+set nodes = ( $nodes xdut.xqset.top xdut.xrc.mid xdut.xs21.back xdut.xs21.x xdut.xs21.xfwd.mid xdut.xs22.back xdut.xs22.x xdut.xs22.xfwd.mid xdut.xs23.back xdut.xs23.x )
+set nodes = ( $nodes xdut.xs23.xfwd.mid xdut.xs24.back xdut.xs24.x xdut.xs24.xfwd.mid xdut.xsample.xhigh.back xdut.xsample.xhigh.x xdut.xsample.xlow.back xdut.xsample.xlow.x xdut.xsample.yhigh xdut.xsample.ylow )
+set nodes = ( $nodes xdut.xstill.mid xdut.xtfall.cb xdut.xtfall.ddone xdut.xtfall.dsup xdut.xtfall.far xdut.xtfall.gdone xdut.xtfall.gsup xdut.xtfall.tap xdut.xtfall.tapg xdut.xtfall.top )
+set nodes = ( $nodes xdut.xtrise.cb xdut.xtrise.ddone xdut.xtrise.dsup xdut.xtrise.far xdut.xtrise.gdone xdut.xtrise.gsup xdut.xtrise.tap xdut.xtrise.tapg xdut.xtrise.top xdut.xxcn.mid )
+set nodes = ( $nodes xdut.xxcn.top xdut.xxcs1.mid xdut.xxdn.mid xdut.xxdn.top xdut.xxds1.mid )
 let net_high = vdd_v
 let net_low = 0
 foreach net $nodes

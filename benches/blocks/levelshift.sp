@@ -23,7 +23,7 @@ xswitch v2 out v2 v2 sg13_lv_pmos w=24u l=0.13u ng=12
 
 .control
 set num_threads=1
-save v(out) v(v2) v(in)
+save v(out) v(v2) v(in) vv2#branch
 run
 
 * LEVELS OF THE LAST PERIODS
@@ -34,6 +34,10 @@ meas tran off_v2 avg v(v2) from=1.370u to=1.378u
 meas tran on_out avg v(out) from=1.410u to=1.418u
 meas tran on_v2 avg v(v2) from=1.410u to=1.418u
 meas tran early_out avg v(out) from=0.370u to=0.378u
+
+* SUPPLY CURRENT
+* Mean current drawn from v2 over ten whole periods once the levels have settled.
+meas tran i_v2 avg i(vv2) from=0.5u to=1.5u
 let on_drop_v = on_v2 - on_out
 let off_rise_v = off_out - off_v2
 let swing_v = off_out - on_out
@@ -42,5 +46,7 @@ echo "on_drop_v = $&on_drop_v"
 echo "off_rise_v = $&off_rise_v"
 echo "swing_v = $&swing_v"
 echo "drift_mv = $&drift_mv"
+let supply_ua = -i_v2*1e6
+echo "supply_ua = $&supply_ua"
 .endc
 .end

@@ -7,34 +7,34 @@ resistor, and no MOS may see more than 1.35 V between any two of its gate, sourc
 
 The pump stacks a cross-coupled doubler (stage 1, v2 = 2 vdd) under a 3 vdd stage with
 PMOS-only switches (stage 2). The stage 2 input switches get their gate drive from a
-push-pull booster that swings 0 to v2 and a diode-capacitor level shift that moves it up by
-about one vdd. Every PMOS well comes from its own dynamic bulk selector. A hysteretic
-comparator gates the clock against a 0.7 V reference through a trimmed rhigh divider.
+push-pull booster that swings 0 to v2 and a capacitor level shift that moves it up by about
+one vdd, with a resistive divider from v2 setting its on level. Every PMOS well comes from its
+own dynamic bulk selector. A hysteretic comparator gates the clock against a 0.7 V reference
+through a trimmed rhigh divider.
 
 ```
-  clk   run    cmp                  vref        trim[3:0]
-   |     |      |                    |              |
- +-v-----v------v---+  bl, br   +----v-------+  fb  +--v-------+
- | clockgen         |---------->| comparator |<-----| divider  |<--------+
- | double-edge cmp  |  go       +-----+------+      +----------+         |
- | sample, phase    |---+             | cmp                              |
- | hold, NAND gap   |   |             v                                  |
- +--+--------+------+   |    +--------------+     +----------------+     |
-    | p, pb  | q, qb    |    | booster x2   |---->| levelshift x2  |     |
- +--v-----+  |          |    +--------------+     +-------+--------+     |
- | stage1 |  |          |                           u, v  |              |
- | 2 vdd  |--+------ v2 -+----------------------->+-------v--------+    |
- +--------+                                      | stage2  3 vdd  |----+--> vout
- +--------------------------+                    +----------------+
- | precharge, bypass diode, |--- v2, vout                (50 pF and load outside)
- | bypass switch (booster)  |<-- pre, byp
+  clk  run byp bias_en  cmp              vref           trim[3:0]
+   |    |   |    |       |                 |                 |
+ +-v----v---v----v-------v--+  bl, br  +---v--------+  fb  +--v-------+
+ | clockgen                 |--------->| comparator |<-----| divider  |<------+
+ | double-edge cmp sample,  |          +-----+------+      +----------+       |
+ | phase, hold, gap timers  |                | cmp                            |
+ +--+--------+----------+---+                v                                |
+    | p, pb  | q, qb    | bsw       +--------------+     +----------------+   |
+ +--v-----+  |          |           | booster x2   |---->| levelshift x2  |   |
+ | stage1 |  |          |           +--------------+     +-------+--------+   |
+ | 2 vdd  |--+--------- | -- v2 --------------------->+----------v-------+    |
+ +--------+             |                             | stage2   3 vdd   |----+--> vout
+ +----------------------v---+                         +------------------+
+ | precharge: pre-charge,   |--- v2, vout                 (50 pF and load outside)
+ | bypass diode and switch  |<-- pre (through a booster)
  +--------------------------+
 ```
 
 We use no linear feedback amplifier and no self-biased block. The loop is a hysteretic
-comparator that holds the plates in their phase, so its ripple rows are its stability
-figures, and the comparator bias is set by an rhigh resistor into a diode, which needs no
-start-up circuit. Neither a stability row nor a start-up row therefore applies.
+comparator that holds the plates, so its ripple rows are its stability figures, and the
+comparator bias is set by an rhigh resistor into a diode, which needs no start-up circuit.
+Neither a stability row nor a start-up row therefore applies.
 
 ## Ports
 
@@ -45,9 +45,9 @@ start-up circuit. Neither a stability row nor a start-up row therefore applies.
 | clk | input | 10 MHz clock |
 | vref | input | 0.7 V reference |
 | trim0 to trim3 | input | output trim, code 8 nominal, a higher code raises vout by about 1 % |
-| run | input | plates run while high, all plates low while low |
+| run | input | plates run while high; while low the clock stops, stage 2 is parked and stage 1 keeps its phase until bias_en falls too, then all plates are low |
 | pre | input | pre-charge of v2 to vdd |
-| byp | input | bypass switch from v2 to vout closed while high |
+| byp | input | bypass switch from v2 to vout closed at once when high; stage 2 is parked while it is high, and the switch opens at the clock edge that starts stage 2 |
 | bias_en | input | comparator bias, cmp forced high while low |
 | cmp | output | high while the output is below its threshold |
 
@@ -61,20 +61,25 @@ Each block is one subcircuit in `cells/`, and `cells/pump.sp` joins them.
 | block | ports | contents |
 | --- | --- | --- |
 | stage1 | vdd vss p pb va vb v2 | cross-coupled NMOS refill, PMOS output switches, C1a and C1b (45 pF each), plate drivers, Cv2 (10 pF) |
-| stage2 | vdd vss v2 vout q qb u v go | PMOS input and output switches, C2a and C2b (40 pF each), split-gate plate drivers, Cres (30 pF) |
+| stage2 | vdd vss v2 vout q qb u v | PMOS input switches with one-way gate keepers, PMOS output switches with rppd transfer resistors, C2a and C2b (40 pF each), plate drivers, Cres (30 pF) |
 | booster | vdd vss v2 in hi out | 0 to v2 push-pull stage with break-before-make and keepers; hi is its bootstrapped high-side gate, v2 - vdd or v2 |
-| levelshift | v2 in out | coupling divider and three-diode clamps below and above v2 |
-| precharge | vdd vss v2 vout gpre byp | weak pre-charge PMOS, bypass diode, bypass switch with its own gate bootstrap |
-| clockgen | vdd vss clk run cmp p pb q qb bl br go | double-edge cmp sampling, phase hold, NAND non-overlap for the boosters |
+| levelshift | vss v2 in out | coupling capacitor, rhigh divider from v2 for the on level, NMOS from the divider tap |
+| precharge | vdd vss v2 vout pre gpre byp | pre-charge PMOS gated by a booster, static keeper, bypass diode, 40 um bypass switch with its own gate bootstrap |
+| clockgen | vdd vss clk run byp bias_en cmp p pb q qb bl br bsw | double-edge cmp sampling, phase and hold registers, gap and delay timers, park of stage 2, bypass switch command |
 | comparator | vdd vss inp inn bias_en out | NMOS-input two-stage comparator with steered-current hysteresis, rhigh bias |
 | divider | vdd vss vout trim0 trim1 trim2 trim3 fb | rhigh string, 16 taps, pass-gate tree, matched capacitors |
 
-Three port choices differ from a first reading of the blocks. stage2 and clockgen share go,
-the sampled cmp, which lets the raised stage 2 plate float while the plates are held, so a
-held flying capacitor keeps its charge. The pre-charge gate is the hi output of a booster
-driven by pre, so it sits one vdd below v2 and never sees more than vdd. That also makes the
-entry discharge soft by itself, so the pump has no pd_soft pin, and byp takes its place to
-hold vout at v2 through early wake-up.
+stage 1, stage 2, the booster and the level shift are drawn (`layout/core.py`), and the
+whole-pump benches simulate them from their extracted netlists (capacitance), with the other
+blocks as schematics with estimated wire and well loads.
+
+Stage 2 runs with a low-side gap. A falling plate drops its node, the input switch refills
+it to v2 in the gap of about 27 ns, and only then does the other plate rise, so the
+cross-coupled devices see vdd plus whatever the refill left, not vdd plus the transfer. Stage 2
+is parked (both plates low, both input switches on) while the bypass switch holds vout at v2
+in a wake-up and while bias_en is high with run low during power-down entry. A hold parks
+stage 2 for one half period and then raises both plates, so both nodes are fresh when the
+burst restarts.
 
 ## Results
 
@@ -125,3 +130,8 @@ drawn blocks to DRC, LVS and their block benches on the extracted netlists.
 
 `make bench BENCH=wakeup CORNER=slow` runs one bench at one corner while designing. Items
 that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+
+Two longer runs stay outside CI. `make trim CORNER=tt` runs the trim search of one corner
+(`benches/trim.toml`), and `make crossings` extracts the drawn blocks and runs every block
+testbench at the crossings of the supply, temperature and process ranges. Their results are
+recorded in `doc/notes/trim-runs.md` and `doc/notes/crossings.md`.

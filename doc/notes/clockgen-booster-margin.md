@@ -22,3 +22,8 @@ whole-pump runs (see clockgen-toggle-race.md). The clockgen testbench now gives 
 margins of 1.38 and 1.27 ns at tt, 1.98 and 1.84 ns at slow and 1.13 and 0.99 ns at fast,
 short of the 3 ns the booster inputs were meant to have. The starved devices have not been
 retuned yet.
+
+The current-starved stages were later replaced by two timers that run after each clock edge.
+The clockgen testbench (schematic, tt) now gives a low-side gap of 27.6 to 28.8 ns, a booster
+input delay of 10.6 to 12.0 ns and a lead of 27.2 ns, well past the 3 ns the booster inputs
+need.

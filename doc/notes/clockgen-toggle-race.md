@@ -22,3 +22,9 @@ the node voltages of that point, with its operating point setting the models' in
 nodes, and with the next of three gear settings. A restart with uic instead left the gate
 nodes inside the models at 0 V and put 14 V on a delay stage for a few picoseconds, so the
 first 50 ns of each run are also left out of the stress and junction figures.
+
+## Later change
+
+The stalls went away once the clockgen timers lost their regenerative detectors (see the
+clockgen timers note). Every whole-pump bench is now one continuous run from its operating
+point, and the segmented runner was removed.

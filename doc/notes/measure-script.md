@@ -14,6 +14,7 @@ Each subcommand prints its figure as a "name = number" line, so a bench can run 
 | mean | time-weighted mean of a vector or of the product of two, times `--scale` | mean |
 | edges | count and times of rising crossings of a level, in us | edge_count, edge_N_us |
 | wake | time from `--begin` until a node first reaches a fraction of a reference, in us | wake_us |
+| census | every device pair above `--level` (1.25 V) and every junction forward beyond 0.4 V for longer than `--shortest` (1 ns), worst first | census_stress_count, census_forward_count |
 
 The junctions are the source and drain of every MOS against its bulk, and the well of every PMOS against the substrate. A forward interval is timed between interpolated crossings of 0.4 V, and an interval that the window cuts is counted up to the window edge.
 
