@@ -34,7 +34,8 @@ xcload vout 0 cap_cmim w=182.6u l=182.6u
 .ic v(vout)=2.8 v(xpump.v2)=2.38 v(xpump.va)={vdd} v(xpump.vb)={vdd}
 + v(xpump.xstage2.vc)=2.38 v(xpump.xstage2.vd)=2.38 v(xpump.u)=1.36 v(xpump.v)=1.36
 
-.options method=gear reltol=1e-3 rshunt=1e12 gmin=1e-13
+* Solver: gear at reltol 1e-3 with the truncation error held to trtol 1 (solver setting note).
+.options method=gear reltol=1e-3 trtol=1 rshunt=1e12 gmin=1e-13
 .tran 0.1n 10u 0 0.2n
 
 .control

@@ -34,7 +34,8 @@ vload vout loadn 0
 iload loadn 0 pwl(0 0 0.5u 0 0.51u 20u)
 
 * The run starts from the operating point of the power-down state.
-.options method=gear reltol=1e-3 rshunt=1e12 gmin=1e-13
+* Solver: gear at reltol 1e-3 with the truncation error held to trtol 1 (solver setting note).
+.options method=gear reltol=1e-3 trtol=1 rshunt=1e12 gmin=1e-13
 .tran 0.1n 7.5u 0 0.2n
 
 .control

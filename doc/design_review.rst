@@ -200,8 +200,8 @@ extracted core, unless a row names another run.
        the converged solution and moved the wake time by 4 %, and segment restarts gave
        different stress figures.
      - serious
-     - Every bench is one continuous run with gear at reltol 1e-3 and a step of at most
-       0.2 ns. Runs at half that tolerance are recorded in the solver setting note.
+     - Every bench is one continuous run with gear at reltol 1e-3, trtol 1 and a step of at
+       most 0.2 ns. Runs at half that tolerance are recorded in the solver setting note.
      - solver setting note
    * - RC8
      - The accuracy rows printed no figure because no trim bench ran in CI.
@@ -238,7 +238,10 @@ extracted core, unless a row names another run.
      - The keeper is a switch in series with a diode, so it only raises the gate, and the on
        level comes from a resistive divider from v2, not from clamps.
      - levelshift block bench at every corner: on level 0.946 V under v2 at ss, and 1.00 uA
-       drawn from v2 by one level shift at ff (0.63 uA at tt); wakeup at ss, stress_v
+       drawn from v2 by one level shift at ff (0.63 uA at tt). wakeup at ss, stress_v, and
+       the input switch on level read from one run of the wakeup deck at ss on the extracted
+       core: 0.63 to 0.71 V under v2 in the first 300 ns after release, with v2 near 1.0 V,
+       0.93 V at 1.3 us and 1.01 V from 1.5 us on; wake-up still takes 2.27 us
    * - RV4
      - Closing the bypass switch at power-down entry dumps vout into v2.
      - serious
