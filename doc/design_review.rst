@@ -154,8 +154,8 @@ extracted core, unless a row names another run.
      - fatal
      - The one-way keeper holds the gate through a hold of any length, and a hold now refills
        both stage 2 nodes and raises both plates, so neither node delivers through the hold
-       (stage 2 hold note). At ff a stage 2 input switch still sees 1.355 V gate-drain at a
-       hold entry, where the level shift holds its gate at the node's earlier high level
+       (stage 2 hold note). At ff a stage 2 input switch still saw 1.355 V gate-drain at a
+       hold entry in the run at trtol 7, where the level shift holds its gate at the node's earlier high level
        while the node falls: open, in signoff/pending.
      - steady at every corner with a no-load hold of about 17 us, stress_v and ripple_0ua_mv
    * - RC3
@@ -164,7 +164,7 @@ extracted core, unless a row names another run.
      - serious
      - Stage 2 breaks before it makes on the low side (a gap of about 27 ns at tt) and holds
        with both plates high, and a resistor in series with each output switch bounds the
-       transfer. Stage 1 has no gap; early in a fast wake-up its refill NMOS sees 1.376 V
+       transfer. Stage 1 has no gap; early in a fast wake-up its refill NMOS sees 1.372 V
        gate-source: open, in signoff/pending.
      - wakeup at every corner, stress_v
    * - RC4
@@ -173,7 +173,8 @@ extracted core, unless a row names another run.
      - serious
      - The delays are rhigh interval timers into plain gates, with no starved stacks and no
        positive feedback (clockgen timers note). The largest clockgen figures left are
-       1.29 V at tt and 1.349 V at ff, on the timer switches and the booster input latches.
+       1.290 V at tt, on a timer switch, and 1.359 V at ff on the falling-edge timer
+       switch in steady, over the limit and open in signoff/pending.
      - clockgen block bench, stress; wakeup and steady census
    * - RC5
      - The level shift upper clamp (1.54 V), the booster restore pair and its selectors
@@ -256,7 +257,8 @@ extracted core, unless a row names another run.
    * - RV6
      - The CPU time of the benches exceeds the 30 minute aim.
      - minor
-     - Still open. The whole pump on the extracted core runs at about 120 s of CPU per
-       simulated us, so steady (22 us) takes about 45 minutes at each corner, and trim runs
-       outside CI.
+     - Still open. The whole pump on the extracted core runs at about 125 s of CPU per
+       simulated us at trtol 1, so steady (22 us) takes about 45 minutes of CPU at each
+       corner and sets the CI wall time of 3387 s; trim runs outside CI (ci_time and
+       trim_in_ci in signoff/pending).
      - CI wall time, recorded in the README

@@ -83,30 +83,63 @@ burst restarts.
 
 ## Results
 
-All figures come from `signoff run signoff/tekstak.toml` in CI on the schematic (estimated
-wire, well and bottom-plate loads, junction areas from the kit), with the benches named in
-the first column. Unmet rows stand in `signoff/pending` with their reasons.
+Every figure below comes from one `signoff run signoff/tekstak.toml`, run by `.ci/run` on a
+clean clone with an empty HOME on 2026-12-25 (56 minutes of wall time on 8 cores; that run
+ended FAIL only on a pending row, spread_untrimmed, with nothing failing under it, which has
+since been removed, and its core configuration was run on its own afterwards). The
+whole-pump benches take stage 1, stage 2, the boosters and the level shifts from their
+extracted layouts (capacitance only) and the pre-charge, clockgen, comparator and divider
+from their schematics; every figure is one continuous run from a physical start with gear at
+reltol 1e-3 and trtol 1 (solver setting note). Steady opens its stress and junction window at
+1 us, once the wells have settled from the operating point; wakeup and pdentry open theirs at
+50 ns. Unmet rows stand in `signoff/pending` with their reasons.
 
-| row | bench | limit | tt | slow | fast | status |
-| --- | --- | --- | --- | --- | --- | --- |
-| output at 20 uA, mid code | steady | 2.66 to 2.94 V | 2.806 | 2.810 | 2.809 | met |
-| ripple at 20 uA | steady | 150 mV | 89.0 | 91.9 | 96.7 | met (schematic) |
-| ripple at no load | steady | 150 mV | 70.7 | 51.0 | 71.6 | met (schematic) |
-| efficiency at 20 uA | steady | 45 % | 58.8 | 69.7 | 49.1 | met |
-| no-load supply current | steady | 30 uA | 5.38 | | | met |
-| stress, steady | steady | 1.35 V | 1.86 | 1.63 | 2.06 | unmet |
-| stress, wake-up | wakeup | 1.35 V | 1.95 | 1.67 | 1.82 | unmet |
-| forward bias, steady | steady | 2 ns | 5832 | 46000 | 87 | unmet |
-| forward bias, wake-up | wakeup | 2 ns | 2689 | 6743 | 93 | unmet |
-| wake-up to 97 % at 20 uA | wakeup | 4 us | 2.42 | 4.47 | 2.19 | unmet at slow |
-| power-down current | powerdown | 1 uA | | | 0.992 | met |
-| accuracy after trim | trim | 2.744 to 2.856 V | | | | not run in CI |
-| model, sequencer, flow | | | | | | not built |
+| row | bench | limit | tt | slow | fast | source | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| output at 20 uA, code 8 | steady | 2.66 to 2.94 V | 2.805 | 2.800 | 2.801 | extracted core | met |
+| output at no load, code 8 | steady | (reported) | 2.811 | 2.815 | 2.816 | extracted core | reported |
+| ripple at 20 uA | steady | 150 mV | 93.9 | 75.9 | 112.6 | extracted core | met |
+| ripple at no load | steady | 150 mV | 70.0 | 71.7 | 111.9 | extracted core | met |
+| efficiency at 20 uA | steady | at least 45 % | 45.8 | 47.5 | 40.3 | extracted core | unmet at fast |
+| no-load supply current | steady | 30 uA | 8.80 | 5.94 | 16.24 | extracted core | met (row at tt) |
+| stress, steady | steady | 1.35 V | 1.288 | 1.226 | 1.359 | extracted core | unmet at fast |
+| forward bias, steady | steady | 2 ns | 0.00 | 0.00 | 0.00 | extracted core | met |
+| wake-up to 97 % at 20 uA | wakeup | 4 us | 1.86 | 2.27 | 1.57 | extracted core | met |
+| output at the end of wake-up | wakeup | (reported) | 2.805 | 2.800 | 2.800 | extracted core | reported |
+| stress, wake-up | wakeup | 1.35 V | 1.290 | 1.235 | 1.372 | extracted core | unmet at fast |
+| forward bias, wake-up | wakeup | 2 ns | 0.88 | 0.40 | 0.10 | extracted core | met |
+| stress, power-down entry | pdentry | 1.35 V (own row) | 1.292 | 1.246 | 1.363 | extracted core | unmet at fast |
+| forward bias, power-down entry | pdentry | 2 ns (own row) | 0.14 | 0.87 | 0.06 | extracted core | met |
+| power-down current | powerdown | 1 uA |  |  | 0.730 | extracted core | met |
+| accuracy after trim | trim | 2.744 to 2.856 V | | | | | not run in CI (trim runs note) |
+| model, sequencer, flow | | | | | | | not built |
 
-The stretch rows are printed and gate nothing. Ripple of 75 mV is met at no load and missed
-at 20 uA (89 to 97 mV), and efficiency of 65 % at tt is missed (58.8 %). pdentry has no row
-and does not run in `signoff run`. The CI run that made these figures took 816 s of wall
-time on 8 cores, and the whole pump ran at about 15 s of CPU per simulated microsecond at tt.
+The stretch rows are printed and gate nothing: ripple of 75 mV is met at no load at tt and ss
+and missed at ff, and missed at 20 uA at every corner (75.9 mV at ss); 65 % efficiency at tt
+is missed. pdentry (entry, re-enable and a second entry) has two rows of the project's own.
+The accuracy rows need the trim search, which runs outside CI: at tt, ss and ff it chose code
+8 and gave 2.811, 2.815 and 2.816 V at no load and 2.804, 2.800 and 2.801 V at 20 uA (trim
+runs note, on the decks before trtol 1 was added); the mismatch samples have not been run.
+
+Against the schematic (`signoff sim signoff/tekstak.toml steady --corner C --schematic`, one
+run at each corner outside CI), where the four drawn blocks come from their schematics, which
+carry no estimated wire, well or bottom-plate loads since the blocks were drawn: at tt the
+ripple was 97.8 and 72.2 mV (extracted 93.9 and 70.0), the efficiency 51.7 % (45.8 %) and the
+stress 1.375 V (1.288 V); at ff 106.4 and 117.1 mV (112.6 and 111.9), 44.1 % (40.3 %) and
+1.404 V (1.359 V). The ripple moves by 3 to 6 %. The efficiency differs by 13 % at tt and 9 %
+at ff: the extracted blocks carry the bottom-plate and wiring capacitance of the flying
+capacitors and their drivers, which is charged and discharged on every edge and which the
+schematics lack. The schematic stress is higher, on the upper device of a stacked NMOS pair in
+a booster (xnu1, drain-source, 19.2 to 19.4 us), 7 % at tt and 3 % at ff; its waveform has not
+been read. The schematic run at ss stopped at its operating point ('timestep too small') and
+gave no figures.
+
+The steady runs at trtol 1 took about 45 minutes of CPU each for 22 us on the extracted core,
+about 125 s per simulated microsecond (read from the process table during the CI run), and
+they set the CI wall time. The CI run took 3387 s in all: 3169 s for the sign-off of the whole
+pump, 160 s for the drawn blocks (DRC, LVS, extraction and block benches) and about a minute
+for the tests and the layout script. Two schematic steady runs shared the 8 cores with it for
+most of that time.
 
 ## Use
 
@@ -128,7 +161,9 @@ Run the tests, which are the project's own tests and `signoff run` on every conf
 `layout/rules.py`. `make test` runs both before the sign-off, and `signoff/core.toml` holds the
 drawn blocks to DRC, LVS and their block benches on the extracted netlists.
 
-`make bench BENCH=wakeup CORNER=slow` runs one bench at one corner while designing. Items
+`make bench BENCH=wakeup CORNER=slow` runs one bench at one corner while designing. After a
+change of the schematics, `python3 benches/savenets.py` rewrites the block of saved nets in the
+whole-pump decks (a test fails while a block is out of date). Items
 that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
 Two longer runs stay outside CI. `make trim CORNER=tt` runs the trim search of one corner

@@ -81,7 +81,9 @@ pass gates. The entries above 1.30 V, 40 mV over the supply, are these.
 
 The list is not empty. Three cases pass 1.35 V, all at ff, and stand in signoff/pending: the
 stage 1 refill NMOS early in a wake-up or re-enable, and the stage 2 input switches at a hold
-entry. At ff every logic gate sits above 1.25 V on its supply alone, so the list can only
+entry. At trtol 1 the CI steady run at ff also put the clockgen's falling-edge timer switch
+over the limit (1.359 V at 18.82 us, against 1.349 V in the run above); no census was taken
+from that run. At ff every logic gate sits above 1.25 V on its supply alone, so the list can only
 empty there with a lower threshold on the logic or a lower supply, neither of which the
 specification allows; the entries between 1.30 and 1.35 V are 40 to 90 mV of edge overshoot
 on that supply and have not been read one by one.

@@ -42,15 +42,29 @@ by no more than a tenth of its row's margin.
 | wakeup | stress_v | 1.29001 | 1.29426 | 4.3 mV | 6.0 mV |
 | wakeup | forward_ns | 0.883 | 0.881 | 0.002 ns | 0.112 ns |
 | wakeup | final_v | 2.80472 | 2.80474 | 0.02 mV | 5.1 mV (accuracy) |
-STEADY_ROWS
+| steady | vout_20ua_v | 2.80495 | 2.80494 | 0.01 mV | 5.1 mV (accuracy) |
+| steady | ripple_20ua_mv | 93.877 | 93.877 | 0.001 mV | 5.6 mV |
+| steady | efficiency_pct | 45.772 | 45.778 | 0.006 % | 0.077 % |
+| steady | vout_0ua_v | 2.81061 | 2.81060 | 0.01 mV | 4.5 mV (accuracy) |
+| steady | ripple_0ua_mv | 70.015 | 70.010 | 0.005 mV | 8.0 mV |
+| steady | idd_0ua_ua | 8.797 | 8.799 | 0.002 uA | 2.1 uA |
+| steady | stress_v | 1.28785 | 1.28895 | 1.1 mV | 6.2 mV |
+| steady | forward_ns | 0 | 0 | 0 | 0.2 ns |
 | pdentry | stress_v | 1.29206 | 1.29229 | 0.2 mV | 5.8 mV |
 | pdentry | forward_ns | 0.138 | 0.138 | 0.0002 ns | 0.186 ns |
 | powerdown (1e-4, 5e-5) | idd_ua | 0.729755 | 0.729738 | 0.02 nA | 27 nA |
 
-STEADY_SUMMARY
+Every figure stays inside a tenth of its margin. The closest is the wake-up stress, 4.3 mV
+against 6.0 mV; its worst device moved from a clockgen timer switch at 0.72 us (1.290 V) to
+the same switch at the same time (1.294 V). The setting before trtol 1 (trtol 7) moved the
+same figures by up to 5.1 mV of stress between reltol 1e-3 and 5e-4.
 
 The half-tolerance runs were made at tt only; the other corners were not repeated.
 
 ## Rate
 
-RATE
+At trtol 1 the whole pump on the extracted core runs at about 125 s of CPU per simulated
+microsecond in steady (about 45 minutes of CPU for 22 us in the CI run of the README, read
+from the process table), and the wakeup run at tt (7.5 us) took 22 minutes of wall time sharing
+the machine. The half-tolerance steady run took 65 minutes sharing the machine with
+five to ten other runs.
