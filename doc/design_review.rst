@@ -68,7 +68,7 @@ extracted core, unless a row names another run.
      - serious
      - Each booster input rises with its plate command, at least one gap before the plate,
        and falls a timed delay after its plate.
-     - clockgen block bench (delay and lead); steady and wakeup, stress_v
+     - clockgen block bench (delay and booster advance); steady and wakeup, stress_v
    * - DR8
      - Gating whole clock periods gives two transfers per decision and up to 100 ns of wait.
      - serious

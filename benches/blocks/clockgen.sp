@@ -71,7 +71,7 @@ let errors = 0
 * GAP AND DELAY
 * A plate rise that follows a fall of the other plate within 45 ns is a toggle, and its gap
 * runs from that fall. A booster input fall that follows a fall of its plate within 30 ns
-* runs from that fall. The lead runs from the last booster input rise within 50 ns of a
+* runs from that fall. The booster advance runs from the last booster input rise within 50 ns of a
 * plate rise. Events without a partner, as at a release or when a hold begins, are skipped.
 let side = 0
 while side < 2

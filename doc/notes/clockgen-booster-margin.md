@@ -25,5 +25,5 @@ retuned yet.
 
 The current-starved stages were later replaced by two timers that run after each clock edge.
 The clockgen testbench (schematic, tt) now gives a low-side gap of 27.6 to 28.8 ns, a booster
-input delay of 10.6 to 12.0 ns and a lead of 27.2 ns, well past the 3 ns the booster inputs
+input delay of 10.6 to 12.0 ns and a booster advance of 27.2 ns, well past the 3 ns the booster inputs
 need.
