@@ -11,7 +11,11 @@ STEADY_SETTLE = 1e-6        # steady: the 20 uA window starts this long after th
 STEADY_WINDOW = 1e-6        # steady: stress and junctions from here on
 WAKE_ENABLE = 0.5e-6        # wakeup: en rises here
 WAKE_FINAL = 2e-6           # wakeup: the last part of the run gives the final mean
-START = 50e-9               # wakeup, pdentry: stress and junctions from here on
+START = 50e-9               # wakeup: stress and junctions from here on
+# pdentry: stress and junctions from here on, before its first entry at 1.5 us. The run starts
+# from the held levels of a running pump, as steady does, and its first plate edges settle
+# them; the wakeup bench covers the start from power-down.
+PDENTRY_WINDOW = 1e-6
 
 
 def junctions_and_stress(raw, devices, start, stop):
@@ -76,7 +80,7 @@ def wakeup(raw, devices, vdd):
 
 
 def pdentry(raw, devices, vdd):
-    return junctions_and_stress(raw, devices, START, raw.time[-1])
+    return junctions_and_stress(raw, devices, PDENTRY_WINDOW, raw.time[-1])
 
 
 BENCHES = {"steady": steady, "wakeup": wakeup, "pdentry": pdentry}

@@ -23,9 +23,9 @@ vbias bias_en 0 {vdd}
 xpump vdd 0 vout clk vref trim0 trim1 trim2 trim3 pre run byp bias_en cmp pump
 
 * LOAD
-* None until the load step at 18 us, then 20 uA. A no-load cycle lasts about 14 us at tt, so
-* the first two ends of a burst fall before the step. The ammeter carries the load current
-* into the raw file.
+* None until the load step at 18 us, then 20 uA. A no-load cycle lasts about 6.5 us at tt and
+* 4.5 us at ff, so the first two ends of a burst fall well before the step and the holds
+* after them are seen too. The ammeter carries the load current into the raw file.
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 vload vout loadn 0
 iload loadn 0 pwl(0 0 18u 0 18.01u 20u)

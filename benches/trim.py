@@ -11,6 +11,10 @@ import measure
 TARGET = 2.8
 MID_CODE = 8
 STEP = 0.028                # nominal output step of one trim code, in V
+# The whole-pump run of a code needs one whole no-load cycle, about 6 us at tt, before its
+# step to 20 uA, so it is cut shorter than the steady bench's long hold.
+LOAD_STEP = 12e-6
+STOP = 15e-6
 
 
 # DECKS
@@ -19,33 +23,106 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def ratio_deck(header, netlist, vdd):
-    """Divider ratio of every code with vout held at the target, in one ngspice session."""
-    lines = ["divider ratios", f".include {header}", f".include {netlist}",
-             "vdd vdd 0 {vdd}", f"vout vout 0 {TARGET}"]
-    lines += [f"vtrim{bit} trim{bit} 0 0" for bit in range(4)]
-    lines += ["xdivide vdd 0 vout trim0 trim1 trim2 trim3 fb divider",
-              ".control", "set num_threads=1"]
+def steady_lines(root, header, netlist, code):
+    """The steady bench at this code, with absolute includes and the corner's header first."""
+    lines = open(os.path.join(root, "benches", "steady.sp")).read().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"vtrim(\d) (trim\d) 0 ", line)
+        if match:
+            line = f"vtrim{match[1]} {match[2]} 0 {{vdd*{bits(code)[int(match[1])]}}}"
+        elif line.startswith(".include cells/"):
+            line = ".include " + os.path.join(root, line.split()[1])
+        body.append(line)
+    return [f".include {header}", f".include {netlist}"] + body
+
+
+def stopped(lines, trims, force, analysis):
+    """The same netlist with the clock and run held low, the trim pins and vout driven from the bench.
+
+    Every device line stays as it is and in its place, so ngspice draws the same mismatch for
+    the block runs as for the whole-pump run of this sample. Only sources and the control
+    block change. The run starts from the bench's held levels and zero elsewhere (uic), since
+    the operating point of the stopped pump does not converge for every mismatch sample.
+    """
+    body, skipping = [], False
+    for line in lines:
+        if line.startswith("+"):
+            if not skipping:
+                body.append(line)
+            continue
+        skipping = False
+        match = re.match(r"vtrim(\d) (trim\d) 0 ", line)
+        if match:
+            line = f"vtrim{match[1]} {match[2]} 0 {trims[int(match[1])]}"
+        elif line.startswith(".ic "):
+            line = re.sub(r" v\(vout\)=\S+", "", line)
+        elif line.startswith("vclk "):
+            line = "vclk clksrc 0 0"
+        elif line.startswith("vruns "):
+            line = "vruns runs 0 0"
+        elif line.startswith("iload "):
+            line = "iload loadn 0 0"
+        elif line.startswith(".tran "):
+            skipping = True
+            continue
+        elif line.startswith(".control"):
+            break
+        body.append(line)
+    return body + [f"vforce vout 0 {force}", ".control", "set num_threads=1"] + analysis + [".endc", ".end"]
+
+
+# BLOCK RUN
+# vout is held at the target while the code steps through all sixteen values, then the code
+# is left at the mid value and vout is ramped slowly up through the comparator window and
+# down again.
+SETTLE = 12e-6              # the divider string settles from the start, about 4 us a time constant
+DWELL = 2.5e-6              # time at each code, about nine time constants of fb through the mux
+RAMP = 20e-6                # each way, 0.16 V at vout
+
+
+def code_start(code):
+    return SETTLE + code * DWELL
+
+
+def trim_sources(vdd):
+    """pwl of each trim pin: code k from code_start(k), and the mid code after the last."""
+    steps = [(code_start(code), code) for code in range(1, 16)] + [(code_start(16), MID_CODE)]
+    sources = []
+    for bit in range(4):
+        level = bits(0)[bit] * vdd
+        points = [f"0 {level:g}"]
+        for start, code in steps:
+            new = bits(code)[bit] * vdd
+            points += [f"{start * 1e6:.4f}u {level:g}", f"{start * 1e6 + 0.001:.4f}u {new:g}"]
+            level = new
+        sources.append("pwl(" + " ".join(points) + ")")
+    return sources
+
+
+def block_deck(root, header, netlist, vdd):
+    """Divider ratio of every code and the comparator trip points at fb, in one run of the stopped pump."""
+    ramp_start = code_start(16) + DWELL
+    low, high = f"{TARGET - 0.08:g}", f"{TARGET + 0.08:g}"
+    force = (f"pwl(0 {TARGET:g} {ramp_start * 1e6:.4f}u {TARGET:g} {(ramp_start + DWELL) * 1e6:.4f}u {low}"
+             f" {(ramp_start + DWELL + RAMP) * 1e6:.4f}u {high} {(ramp_start + DWELL + 2 * RAMP) * 1e6:.4f}u {low})")
+    stop = ramp_start + DWELL + 2 * RAMP
+    turn = ramp_start + DWELL + RAMP
+    analysis = [f"tran 5n {stop * 1e6:.4f}u uic"]
     for code in range(16):
-        lines += [f"alter vtrim{bit} dc = {value * vdd:g}" for bit, value in enumerate(bits(code))]
-        lines += ["op", f"let ratio{code} = v(fb)/v(vout)", f'echo "ratio{code} = $&ratio{code}"']
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def threshold_deck(header, netlist):
-    """Comparator trip points at fb, vref through 10 kOhm, fb ramped slowly up and down."""
-    return "\n".join([
-        "comparator thresholds", f".include {header}", f".include {netlist}",
-        "vdd vdd 0 {vdd}", "venable bias_en 0 {vdd}",
-        "vrefsrc refsrc 0 0.7", "rref refsrc vref 10k",
-        "vfb fbsrc 0 pwl(0 0.68 2u 0.68 22u 0.72 42u 0.68)", "rfb fbsrc fb 50k",
-        "xcompare vdd 0 vref fb bias_en cmp comparator", "xload cmp 0 cparasitic c=30f",
-        ".options method=gear reltol=1e-4", ".tran 5n 42u",
-        ".control", "set num_threads=1", "run", "let half = v(vdd)[0]/2",
-        "meas tran up_at when v(cmp)=$&half fall=1", "meas tran down_at when v(cmp)=$&half rise=1 td=22u",
-        "meas tran trip_up find v(fb) at=$&up_at", "meas tran trip_down find v(fb) at=$&down_at",
-        'echo "trip_up = $&trip_up"', 'echo "trip_down = $&trip_down"', ".endc", ".end"]) + "\n"
+        at = code_start(code) + DWELL - 0.01e-6
+        analysis += [f"meas tran fb{code} find v(xpump.fb) at={at * 1e6:.4f}u",
+                     f"meas tran out{code} find v(vout) at={at * 1e6:.4f}u",
+                     f"let ratio{code} = fb{code}/out{code}", f'echo "ratio{code} = $&ratio{code}"']
+    analysis += [
+        "let half = v(vdd)[0]/2",
+        f"meas tran up_at when v(cmp)=$&half fall=1 td={ramp_start * 1e6:.4f}u",
+        f"meas tran down_at when v(cmp)=$&half rise=1 td={turn * 1e6:.4f}u",
+        "meas tran trip_up find v(xpump.fb) at=$&up_at", "meas tran trip_down find v(xpump.fb) at=$&down_at",
+        'echo "trip_up = $&trip_up"', 'echo "trip_down = $&trip_down"']
+    lines = steady_lines(root, header, netlist, MID_CODE)
+    return "\n".join(["divider ratios and comparator trip points in the stopped pump"]
+                     + stopped(lines, trim_sources(vdd), force, analysis)) + "\n"
 
 
 def start_level(line, code):
@@ -55,22 +132,22 @@ def start_level(line, code):
 
 
 def pump_deck(root, header, netlist, code):
-    """The steady bench at this code, with absolute includes."""
-    lines = open(os.path.join(root, "benches", "steady.sp")).read().splitlines()
+    """The steady bench at this code."""
     body = []
-    for line in lines[1:]:
-        match = re.match(r"vtrim(\d) (trim\d) 0 ", line)
-        if match:
-            line = f"vtrim{match[1]} {match[2]} 0 {{vdd*{bits(code)[int(match[1])]}}}"
-        elif line.startswith(".ic v(vout)="):
+    for line in steady_lines(root, header, netlist, code):
+        if line.startswith(".ic v(vout)="):
             # vout starts as far below this code's output as the bench starts below code 8's
             line = re.sub(r"v\(vout\)=[0-9.]+", f"v(vout)={start_level(line, code):.4f}", line)
-        elif line.startswith(".include cells/"):
-            line = ".include " + os.path.join(root, line.split()[1])
+        elif line.startswith("iload "):
+            line = f"iload loadn 0 pwl(0 0 {LOAD_STEP * 1e6:g}u 0 {LOAD_STEP * 1e6 + 0.01:g}u 20u)"
+        elif line.startswith(".tran "):
+            words = line.split()
+            words[2] = f"{STOP * 1e6:g}u"
+            line = " ".join(words)
         elif line.startswith("write "):
             line = f"write trim{code}.raw"
         body.append(line)
-    return "\n".join([f"trim run at code {code}", f".include {header}", f".include {netlist}"] + body) + "\n"
+    return "\n".join([f"trim run at code {code}"] + body) + "\n"
 
 
 # RUNS
@@ -99,26 +176,20 @@ def values(log, names, name_of_deck):
     return found
 
 
-def ratios(folder, header, netlist, vdd):
-    log = ngspice(folder, "ratios.sp", ratio_deck(header, netlist, vdd))
-    found = values(log, [f"ratio{code}" for code in range(16)], "the ratio deck")
-    return [found[f"ratio{code}"] for code in range(16)]
-
-
-def threshold(folder, header, netlist):
-    """Centre of the comparator window at fb."""
-    found = values(ngspice(folder, "thresholds.sp", threshold_deck(header, netlist)), ["trip_up", "trip_down"],
-                   "the threshold deck")
+def block_figures(root, folder, header, netlist, vdd):
+    """Divider ratios of the sixteen codes and the centre of the comparator window at fb."""
+    log = ngspice(folder, "blocks.sp", block_deck(root, header, netlist, vdd))
+    found = values(log, [f"ratio{code}" for code in range(16)] + ["trip_up", "trip_down"], "the block deck")
     if not 0.6 < found["trip_down"] < found["trip_up"] < 0.8:
         raise measure.MeasureError(f"comparator window {found['trip_down']:.4g} to {found['trip_up']:.4g} V is not plausible")
-    return (found["trip_up"] + found["trip_down"]) / 2
+    return [found[f"ratio{code}"] for code in range(16)], (found["trip_up"] + found["trip_down"]) / 2
 
 
 def pump_means(root, folder, header, netlist, code, vdd):
     """Mean output at no load and at 20 uA from one whole-pump run at this code."""
     ngspice(folder, f"trim{code}.sp", pump_deck(root, header, netlist, code))
     raw = measure.read_raw(os.path.join(folder, f"trim{code}.raw"))
-    (start, stop), (idle_start, idle_stop) = figures.load_windows(raw, vdd, figures.STEADY_LOAD_STEP,
+    (start, stop), (idle_start, idle_stop) = figures.load_windows(raw, vdd, LOAD_STEP,
                                                                   figures.STEADY_SETTLE)
     means = measure.mean(raw, "vout", idle_start, idle_stop), measure.mean(raw, "vout", start, stop)
     os.remove(os.path.join(folder, f"trim{code}.raw"))
@@ -157,8 +228,7 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        divider = ratios(folder, header, netlist, vdd)
-        centre = threshold(folder, header, netlist)
+        divider, centre = block_figures(root, folder, header, netlist, vdd)
         code, (idle, loaded) = search(divider, centre,
                                       lambda trial: pump_means(root, folder, header, netlist, trial, vdd))
     except (measure.MeasureError, KeyError, ValueError, OSError) as error:

@@ -123,6 +123,9 @@ xwm m vss cparasitic c=2f
 * corner together with the rhigh sheet, so the slower string is read at a higher voltage and
 * the two cancel. Its load is switched on only once db has fallen, which halves its static
 * current. The delay is taken from a plain ratioed stage at tap.
+* The long load device sits on the supply side of its switch. With its source on gsup, the
+* channel charge it gave up when gdone was reset lifted gsup 60 mV over vdd while db was still
+* low, 1.36 V across the switch at the fast corner.
 * Neither detector has positive feedback. A latching detector flipped with picosecond time
 * constants on a slow input, which stopped the transient solver.
 .subckt timer c gb db vdd vss
@@ -138,8 +141,8 @@ xwd tap vss cparasitic c=2f
 xwf far vss cparasitic c=1f
 
 xgdet gdone tapg vss vss sg13_lv_nmos w=0.6u l=0.13u
-xgsw gsup db vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xgload gdone vss gsup vdd sg13_lv_pmos w=0.15u l=8u  ; sets the detector current
+xgload gsup vss vdd vdd sg13_lv_pmos w=0.15u l=8u  ; sets the detector current
+xgsw gdone db gsup vdd sg13_lv_pmos w=0.15u l=0.13u
 xgrst gdone cb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xginv gdone gb vdd vss inv wn=0.15u wp=0.15u nlength=0.3u plength=0.3u
 xwgs gsup vss cparasitic c=1f

@@ -5,10 +5,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan and worked concrete cases through it by reading the plan (DR1 to
 DR12). A second reading of the plan and the specification gave R1 to R5. The first whole-pump
 circuit was then reviewed by reading the waveforms of its wakeup and steady runs (RC1 to RC9),
-and the plan as changed after that circuit was reviewed by reading it again (RV1 to RV6). Each
-finding below names the case that fails, its severity, what the design does about it and the
-run that covers it. Figures come from the runs named in the README results table, all on the
-extracted core, unless a row names another run.
+and the plan as changed after that circuit was reviewed by reading it again (RV1 to RV6).
+RC10 to RC12 were found later, in the runs of the fast corner. Each finding below names the
+case that fails, its severity, what the design does about it and the run that covers it.
+Figures come from the runs named in the README results table, all on the extracted core,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -157,15 +158,18 @@ extracted core, unless a row names another run.
        (stage 2 hold note). At ff a stage 2 input switch still saw 1.355 V gate-drain at a
        hold entry in the run at trtol 7, where the level shift holds its gate at the node's earlier high level
        while the node falls: open, in signoff/pending.
-     - steady at every corner with a no-load hold of about 17 us, stress_v and ripple_0ua_mv
+     - steady at every corner, 18 us at no load (three holds at tt, four at ff), stress_v and
+       ripple_0ua_mv
    * - RC3
      - Current-limited output transfers cannot hold the stress budget during a fast
        wake-up and carry the wake-up charge at ss.
      - serious
      - Stage 2 breaks before it makes on the low side (a gap of about 27 ns at tt) and holds
        with both plates high, and a resistor in series with each output switch bounds the
-       transfer. Stage 1 has no gap; early in a fast wake-up its refill NMOS sees 1.372 V
-       gate-source: open, in signoff/pending.
+       transfer. Stage 1 has no gap, and early in a fast wake-up its refill NMOS sees 1.372 V:
+       open, in signoff/pending. A refill NMOS of 40 um brought it to 1.321 V but cost 0.6
+       points of efficiency at tt, leaving 0.16 % of margin, and was not kept; a series
+       resistor made it worse (stage 1 refill note).
      - wakeup at every corner, stress_v
    * - RC4
      - Clockgen stack nodes beside the current-starved delays were kicked about 0.3 V past
@@ -207,9 +211,10 @@ extracted core, unless a row names another run.
    * - RC8
      - The accuracy rows printed no figure because no trim bench ran in CI.
      - serious
-     - The trim bench exists (benches/trim.toml, make trim) and chooses each code from block
-       runs, then confirms it on the whole pump. It does not run in CI: each corner and
-       sample needs one or two whole-pump runs of about 45 minutes of CPU on the extracted
+     - The trim bench exists (benches/trim.toml, make trim) and chooses each code from a
+       block run of the stopped pump, with the same devices and so the same mismatch as the
+       whole-pump run that confirms it. It does not run in CI: each corner and sample needs
+       one or two whole-pump runs of 15 us, about 30 minutes of CPU each on the extracted
        core. Open, in signoff/pending.
      - trim, outside CI (trim runs note)
    * - RC9
@@ -262,3 +267,28 @@ extracted core, unless a row names another run.
        corner and sets the CI wall time of 3387 s; trim runs outside CI (ci_time and
        trim_in_ci in signoff/pending).
      - CI wall time, recorded in the README
+   * - RC10
+     - At each reset of a clockgen timer the long load device of the gap detector gave up
+       its channel charge into the node under the switch, which rose 60 mV over vdd while
+       the switch gate was still low: 1.359 V at ff in steady.
+     - serious
+     - The load device sits on the supply side of the switch (clockgen gap switch note).
+     - clockgen testbench at ff; steady at ff, stress_v
+   * - RC11
+     - pdentry started from held levels with both plates low, so its first plate edge
+       emptied a stage 1 node into vdd and pulled the plate under ground: 1.353 V on a plate
+       driver at ff, 0.17 us into the run, a state no sequence of the pump produces.
+     - minor
+     - pdentry opens its window at 1 us, before the first entry at 1.5 us, as steady does;
+       the wakeup bench covers the start from power-down (stage 1 refill note). The event
+       was found with the 40 um refill NMOS, which was not kept.
+     - pdentry at every corner, stress_v
+   * - RC12
+     - At ff 12.5 uA of the 109.5 uA supply current at 20 uA is charge that flows back from
+       vout through the stage 2 output switches in the low-side gap and is pumped again, so
+       the efficiency is 40.3 %.
+     - serious
+     - Open, in signoff/pending. A longer output switch cut the reverse current by a third
+       and raised the stage 2 stress (efficiency at ff note); a shorter gap at ff has not
+       been tried.
+     - steady at ff, efficiency_pct; wakeup at ff with a source in each block's supply

@@ -77,6 +77,15 @@ def test_steady_needs_a_whole_loaded_cycle(tmp_path):
         figures.steady(raw, [nmos("x1", "a", "0", "0")], VDD)
 
 
+def test_pdentry_window_opens_before_the_entry(tmp_path):
+    time = np.linspace(0, 10e-6, 10001)
+    # 1.5 V drain-source at 0.2 us, in the start of the run, and 1.4 V at 3.52 us, after the re-enable
+    drain = np.where(np.abs(time - 0.2e-6) < 2e-9, 1.5, np.where(np.abs(time - 3.52e-6) < 2e-9, 1.4, 1.0))
+    raw = measure.read_raw(write_raw(tmp_path / "entry.raw", time, {"d": drain, "g": np.zeros_like(time)}))
+    found = dict(figures.pdentry(raw, [nmos("x1", "d", "g", "0")], VDD))
+    assert found["stress_v"] == pytest.approx(1.4, abs=1e-3)
+
+
 def test_windows_pick_whole_cycles(tmp_path):
     raw = steady_raw(tmp_path)
     loaded, idle = figures.load_windows(raw, VDD, figures.STEADY_LOAD_STEP, figures.STEADY_SETTLE)
@@ -155,6 +164,67 @@ def test_trim_deck_sets_the_code(tmp_path):
     assert ".ic v(vout)=2.6760 v(xpump.v2)=2.38" in deck
     assert f".include {tmp_path}/cells/pump.sp" in deck and "write trim5.raw" in deck
     assert deck.splitlines()[1] == ".include h.spice"
+
+
+def steady_text():
+    return ("title\nvclk clksrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 49.5n 100n)\nvtrim3 trim3 0 {vdd}\n"
+            "vruns runs 0 pwl(0 0 10n 0 10.5n {vdd})\n.include cells/pump.sp\nxpump vdd 0 vout pump\n"
+            "iload loadn 0 pwl(0 0 18u 0 18.01u 20u)\n.ic v(vout)=2.76 v(xpump.v2)=2.38\n+ v(xpump.u)=1.36\n"
+            ".tran 0.1n 22u 0 0.2n\n.control\nsave v(vout)\nrun\nwrite pump.raw\n.endc\n.end\n")
+
+
+def test_trim_block_deck_keeps_every_device_line(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "steady.sp").write_text(steady_text())
+    deck = trim.block_deck(str(tmp_path), "h.spice", "n.spice", 1.2).splitlines()
+    # the same devices in the same order as the whole-pump run, so ngspice draws the same mismatch
+    devices = [line for line in trim.pump_deck(str(tmp_path), "h.spice", "n.spice", 8).splitlines() if line.startswith("x")]
+    assert [line for line in deck if line.startswith("x")] == devices == ["xpump vdd 0 vout pump"]
+    assert "vclk clksrc 0 0" in deck and "vruns runs 0 0" in deck and "iload loadn 0 0" in deck
+    assert ".ic v(xpump.v2)=2.38" in deck and "+ v(xpump.u)=1.36" in deck
+    assert not any(line.startswith((".tran", "write", "save")) for line in deck)
+    assert deck.index("vforce vout 0 pwl(0 2.8 54.5000u 2.8 57.0000u 2.72 77.0000u 2.88 97.0000u 2.72)") < deck.index(".control")
+    assert "tran 5n 97.0000u uic" in deck
+
+
+def test_trim_block_deck_steps_through_every_code():
+    pins = trim.trim_sources(1.2)
+    # the value of each pin in the middle of each code's dwell, read back from the pwl points
+    def level(source, time):
+        points = source[len("pwl("):-1].split()
+        value = float(points[1])
+        for when, new in zip(points[0::2], points[1::2]):
+            if float(when.rstrip("u")) * 1e-6 <= time:
+                value = float(new)
+        return value
+    for code in range(16):
+        middle = trim.code_start(code) + trim.DWELL / 2
+        assert [round(level(pins[bit], middle) / 1.2) for bit in range(4)] == trim.bits(code)
+    after = trim.code_start(16) + trim.DWELL
+    assert [round(level(pins[bit], after) / 1.2) for bit in range(4)] == trim.bits(trim.MID_CODE)
+
+
+def test_trim_block_deck_reads_each_code_before_the_next():
+    (ratio7,) = [line for line in trim_block_lines() if line.startswith("meas tran fb7 ")]
+    at = float(ratio7.split("at=")[1].rstrip("u")) * 1e-6
+    assert trim.code_start(7) < at < trim.code_start(8)
+
+
+def trim_block_lines():
+    import tempfile
+    from pathlib import Path
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "benches").mkdir()
+        (Path(folder) / "benches" / "steady.sp").write_text(steady_text())
+        return trim.block_deck(folder, "h.spice", "n.spice", 1.2).splitlines()
+
+
+def test_trim_pump_run_is_shortened(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "steady.sp").write_text(steady_text())
+    deck = trim.pump_deck(str(tmp_path), "h.spice", "n.spice", 8).splitlines()
+    assert "iload loadn 0 pwl(0 0 12u 0 12.01u 20u)" in deck and ".tran 0.1n 15u 0 0.2n" in deck
+    assert ".ic v(vout)=2.7600 v(xpump.v2)=2.38" in deck and "+ v(xpump.u)=1.36" in deck
 
 
 def test_a_stopped_run_fails(tmp_path, monkeypatch):

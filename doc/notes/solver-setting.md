@@ -68,3 +68,12 @@ microsecond in steady (about 45 minutes of CPU for 22 us in the CI run of the RE
 from the process table), and the wakeup run at tt (7.5 us) took 22 minutes of wall time sharing
 the machine. The half-tolerance steady run took 65 minutes sharing the machine with
 five to ten other runs.
+
+## Largest step
+
+The decks bound the step at 0.2 ns. A steady and a wakeup run at tt with a bound of 2 ns, all
+else the same, took 1786 s and 890 s of CPU, against about 2750 s and 1300 s, because a
+no-load hold is still resolved at about 2200 points a microsecond by the clockgen timers,
+which run on every clock edge. The wakeup figures stayed within a tenth of their margins
+(wake time 0.2 ns, stress 2.3 mV), but the steady efficiency moved from 45.772 % to 45.889 %,
+more than a tenth of its 0.77 % margin at tt, so the bound stays at 0.2 ns.

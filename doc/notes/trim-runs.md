@@ -1,36 +1,50 @@
 # Trim runs
 
-The trim search (`benches/trim.py`, `make trim CORNER=...`) runs outside CI, because each
-corner and each mismatch sample needs one or two 22 us whole-pump runs of about 40 minutes of
-CPU on the extracted core. Its rows stay in signoff/pending until it runs in CI.
+The trim search (`benches/trim.py`, `make trim CORNER=... SAMPLES=...`) chooses a code for one
+corner or mismatch sample and confirms it on the whole pump. It runs outside CI: each corner
+and sample needs one or two whole-pump runs of 15 us, about 30 minutes of CPU each on the
+extracted core, and the three corners and eight samples would add about 90 minutes of wall
+time on 8 cores. Its rows stay in signoff/pending until it runs in CI.
 
-## tt, no mismatch
+## Method
 
-`make trim CORNER=tt` (signoff sim benches/trim.toml trim --corner tt --samples 0), one run.
+- One block run of the stopped pump gives the divider ratio fb/vout of every code and the
+  comparator trip points at fb. It is the steady deck with the clock and run held low, the
+  trim pins stepped through the sixteen codes (2.5 us each, after 12 us for the divider string
+  to settle) and vout held at 2.8 V from the bench, then ramped at 8 mV/us through the
+  comparator window and back at the mid code. Its device lines are those of the whole-pump
+  run, in the same order, so ngspice draws the same mismatch for both. Two decks that differed
+  only in their sources and analyses gave the same operating point to eleven digits with the
+  sample 1 header, and a different one with sample 2.
+- The code whose predicted output, the window centre over the ratio, is nearest 2.8 V is run
+  on the whole pump: the steady deck at that code, shortened to 15 us with the step to 20 uA at
+  12 us, which leaves one whole no-load cycle (about 6.5 us at tt) before the step.
+- A neighbour code is run only if the mean of the two confirmed loads misses 2.8 V by more than
+  half a step, and the code with the smaller worst error of the two is kept.
 
-- Divider ratio fb/vout from the block run: 0.2717 at code 0, 0.2500 at code 8, 0.2336 at
-  code 15, about 0.9 % a code.
-- Comparator trip points at fb from the block run: 0.70199 V rising, 0.69693 V falling.
-- Chosen code 8. The whole-pump run at code 8 gave 2.8107 V mean at no load and 2.8039 V at
-  20 uA, both inside 2.744 to 2.856 V and within half a step (14 mV) of 2.8 V, so no
-  neighbour code was run.
+The block run starts from the bench's held levels without an operating point (uic), because
+the operating point of the stopped pump did not converge for six of the eight samples. A first
+version stepped the codes 0.5 us apart after 3 us and read ratios up to 0.15 % off the
+operating point at tt, since fb settles through the pass-gate tree with a time constant of
+about 0.3 us; at 2.5 us a code, the ratios agree with the operating point to 0.01 %.
 
-## ss and ff, no mismatch
+## tt and its eight mismatch samples
 
-`signoff sim benches/trim.toml trim --corner slow` and `--corner fast`, one run each.
+`signoff sim benches/trim.toml trim --corner tt --samples 8`, one run of each, on this revision
+of the circuit.
+
+RESULTS
+
+## ss and ff
+
+Run on the revision before the clockgen gap switch and the stage 1 refill NMOS changed, with
+the block decks of that revision (a divider alone and a comparator alone) and the full 22 us
+steady deck at ngspice's default trtol of 7.
 
 | corner | ratio at code 0, 8, 15 | trip up, down (V) | code | vout at no load | vout at 20 uA |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.27173, 0.24999, 0.23364 | 0.70199, 0.69693 | 8 | 2.8107 | 2.8039 |
 | slow | 0.27158, 0.24995, 0.23368 | 0.70200, 0.69704 | 8 | 2.8147 | 2.7998 |
 | fast | 0.27200, 0.25010, 0.23359 | 0.70227, 0.69670 | 8 | 2.8158 | 2.8006 |
 
-Each corner chose code 8 and met both accuracy rows at it without a neighbour code. These
-runs, and the tt run above, used the steady deck at ngspice's default trtol of 7, before
-trtol 1 was added.
-
-## Not run
-
-The 8 mismatch samples of tt have not been run through the trim search, and the search does
-not run in CI, so accuracy_0ua, accuracy_20ua, their mismatch rows and spread_untrimmed print
-no figure in CI.
+Both chose code 8 and met both accuracy rows at it without a neighbour code. They have not
+been run again on this revision.

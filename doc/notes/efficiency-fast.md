@@ -1,0 +1,46 @@
+# Efficiency at the fast corner
+
+The steady run at ff gives 40.3 % at 20 uA against the 45 % row (extracted core). To see where
+the supply current goes, one wakeup run at ff was made with a 0 V source in the vdd pin of
+each block, and the last 1.75 us of the run (seven whole cmp cycles at 20 uA, settled) were
+averaged. That window gives 40.6 %, close to the steady figure.
+
+| block | supply current (uA) |
+| --- | --- |
+| stage 1 | 53.8 |
+| stage 2 | 41.2 |
+| clockgen | 6.8 |
+| comparator | 6.3 |
+| three boosters | 1.4 |
+| divider, pre-charge | 0.01 |
+| total | 109.5 |
+
+A lossless 3 vdd pump would draw 60 uA for 20 uA out, and 45 % allows 98.8 uA at 1.26 V.
+
+The current through the stage 2 transfer resistors was taken from the voltage across them.
+Forward, they carry 33 uA on average. Backwards, from vout into the stage 2 flying nodes,
+they carry 12.5 uA. This is the reverse conduction in the low-side gap (stage 2 transfer
+note): both flying nodes sit near v2 while vout is 0.4 to 0.5 V higher, and at ff an output
+switch with its gate at v2 is above threshold. Each microamp that returns to v2 must be
+pumped through stage 2 again. If it costs as much supply current as it carries, which is an
+estimate and was not run, removing it would bring the figure to about 46 %. With 0.4 to
+0.5 V across it, the 4/0.13 um switch alone passes 18 to 51 uA at ff and 2.6 to 16 uA at tt
+(device at its operating point, one run each).
+
+## Runs
+
+Both runs below had the 40 um stage 1 refill NMOS that was tried at the time and not kept
+(stage 1 refill note).
+
+| change | efficiency, wakeup at ff, last 1.75 us | reverse current | worst stress |
+| --- | --- | --- | --- |
+| none | 40.2 % | 12.8 uA | 1.355 V, stage 2 input switch at a hold entry |
+| stage 2 output switches 6/0.3 um in place of 4/0.13 um | 41.0 % | 10.6 uA | 1.375 V, stage 2 at 1.93 us |
+
+A longer channel cuts the reverse current by only a third, because the switch is above
+threshold rather than below it, and the slower switch raised the stage 2 stress, so the change
+was not kept. The reverse current scales with the length of the gap, which the timers hold at
+about 26 ns at every corner, and with the threshold of the output switch. Neither a shorter
+gap at ff nor an output switch that is held off through the gap has been tried. The
+comparator's 6.3 uA at ff is set by its rhigh bias, which falls with the sheet at the fast
+corner; it has not been changed.

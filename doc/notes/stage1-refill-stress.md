@@ -1,0 +1,48 @@
+# Stage 1 refill device at the fast corner
+
+Early in a fast wake-up the stage 1 refill NMOS saw 1.372 V between gate and drain (1.07 us,
+extracted core). While the bypass joins vout to v2, the node that delivers shares its charge
+with v2, vout and the load capacitor, 60 pF against the 45 pF flying capacitor, and droops by
+0.6 V in one half period. When its plate falls it lands 0.27 V under vdd, while the facing
+node has just been raised to 2 vdd. The refill NMOS between them has the raised node on its
+gate and the low node on its drain, so it sees vdd plus that undershoot until it has refilled
+the node, about 10 ns later. The plate edge itself is over in a fraction of a nanosecond,
+because the plate only moves the flying node's own parasitic until the refill device
+conducts. After a re-enable in pdentry the same device saw 1.363 V for the same reason: the
+delivering node had followed v2 down through the entry.
+
+The plates of a cross-coupled pair cannot be skewed to help. If the rising plate goes first, both
+nodes are high together and each refill device empties its node into vdd. If the falling
+plate goes first, the refill device stays off until the other node rises, and the undershoot grows.
+
+## Runs
+
+Each row is one wakeup and one pdentry run at ff on the extracted core, with the rest of the
+circuit as it stood then.
+
+| change | wakeup, stage 1 | wakeup, worst | pdentry, stage 1 | stage 1 block bench, ss |
+| --- | --- | --- | --- | --- |
+| none | 1.372 V at 1.07 us | 1.372 V | 1.363 V at 3.52 us | v2 2.230 V at 30 uA |
+| 3.5 kOhm rppd in series with each output switch | 1.380 V at 0.92 us | 1.437 V, stage 2 at 4.55 us | 1.432 V at 3.52 us | 2.113 V, under the 2.15 V row |
+| refill NMOS 40 um in place of 20 um | 1.321 V at 0.92 us | 1.363 V, clockgen gap switch | 1.353 V at 0.17 us | 2.228 V |
+| refill NMOS 40 um and the clockgen gap switch note | 1.321 V at 0.92 us | 1.355 V, stage 2 hold entry | 1.353 V at 0.17 us | 2.228 V |
+
+The resistor slowed the transfer, but it also kept the raised node at 2 vdd instead of letting
+it share at once with v2, so the refill device saw more, and the block row at ss failed.
+
+The wider refill NMOS refills the undershoot in half the time, and at ff neither the wake-up
+nor the re-enable in pdentry reached 1.35 V on stage 1 any more. It was not kept. Its gate and
+drain add capacitance to both flying nodes, and a steady run at tt with it gave 45.16 %
+efficiency at 20 uA against the 45 % row, where the circuit without it gives 45.77 %; the
+ripple at no load rose from 70.0 to 79.6 mV. A margin of 0.16 % on a binding row is not one
+we would sign, while the stage 1 figure it mends is on a row that stays unmet at ff through
+the stage 2 hold entry (1.355 V in the same wakeup run). Two changes have been run; a refill
+NMOS between the two widths has not.
+
+With the wider refill NMOS, pdentry's worst figure came from the first plate edge of the run,
+0.17 us after the start (1.353 V on a plate driver PMOS). The bench starts from held levels
+with both plates low, v2 at 2.38 V and the flying nodes at vdd, so v2 flows into the flying
+nodes until the first edge, and a node left above vdd is emptied into vdd and pulls its plate
+90 mV under ground. No sequence of the pump produces that state, and the wakeup bench covers
+the start from power-down, so pdentry now opens its stress and junction window at 1 us, as
+steady does, before its first entry at 1.5 us.
