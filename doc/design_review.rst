@@ -264,7 +264,7 @@ unless a row names another run.
      - minor
      - Still open. The whole pump on the extracted core runs at about 125 s of CPU per
        simulated us at trtol 1, so steady (22 us) takes about 45 minutes of CPU at each
-       corner and sets the CI wall time of 3387 s; trim runs outside CI (ci_time and
+       corner and sets the CI wall time of about 3100 s; trim runs outside CI (ci_time and
        trim_in_ci in signoff/pending).
      - CI wall time, recorded in the README
    * - RC10
@@ -286,7 +286,7 @@ unless a row names another run.
    * - RC12
      - At ff 12.5 uA of the 109.5 uA supply current at 20 uA is charge that flows back from
        vout through the stage 2 output switches in the low-side gap and is pumped again, so
-       the efficiency is 40.3 %.
+       the efficiency is 40.5 %.
      - serious
      - Open, in signoff/pending. A longer output switch cut the reverse current by a third
        and raised the stage 2 stress (efficiency at ff note); a shorter gap at ff has not

@@ -84,45 +84,52 @@ burst restarts.
 ## Results
 
 Every figure below comes from one `signoff run signoff/tekstak.toml`, run by `.ci/run` on a
-clean clone with an empty HOME on 2026-12-25 (56 minutes of wall time on 8 cores; that run
-ended FAIL only on a pending row, spread_untrimmed, with nothing failing under it, which has
-since been removed, and its core configuration was run on its own afterwards). The
-whole-pump benches take stage 1, stage 2, the boosters and the level shifts from their
-extracted layouts (capacitance only) and the pre-charge, clockgen, comparator and divider
-from their schematics; every figure is one continuous run from a physical start with gear at
-reltol 1e-3 and trtol 1 (solver setting note). Steady opens its stress and junction window at
-1 us, once the wells have settled from the operating point; wakeup and pdentry open theirs at
-50 ns. Unmet rows stand in `signoff/pending` with their reasons.
+clean clone with an empty HOME on 2026-12-25 (3100 s of wall time on 8 cores, exit 0, SIGNOFF
+OPEN for the pump with every failure on the pending list and SIGNOFF PASS for the drawn
+blocks). The whole-pump benches take stage 1, stage 2, the boosters and the level shifts from
+their extracted layouts (capacitance only) and the pre-charge, clockgen, comparator and
+divider from their schematics; every figure is one continuous run from a physical start with
+gear at reltol 1e-3 and trtol 1 (solver setting note). Steady and pdentry open their stress
+and junction windows at 1 us, wakeup at 50 ns. Unmet rows stand in `signoff/pending` with
+their reasons.
 
 | row | bench | limit | tt | slow | fast | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| output at 20 uA, code 8 | steady | 2.66 to 2.94 V | 2.805 | 2.800 | 2.801 | extracted core | met |
-| output at no load, code 8 | steady | (reported) | 2.811 | 2.815 | 2.816 | extracted core | reported |
-| ripple at 20 uA | steady | 150 mV | 93.9 | 75.9 | 112.6 | extracted core | met |
-| ripple at no load | steady | 150 mV | 70.0 | 71.7 | 111.9 | extracted core | met |
-| efficiency at 20 uA | steady | at least 45 % | 45.8 | 47.5 | 40.3 | extracted core | unmet at fast |
-| no-load supply current | steady | 30 uA | 8.80 | 5.94 | 16.24 | extracted core | met (row at tt) |
-| stress, steady | steady | 1.35 V | 1.288 | 1.226 | 1.359 | extracted core | unmet at fast |
+| output at 20 uA, code 8 | steady | 2.66 to 2.94 V | 2.806 | 2.801 | 2.801 | extracted core | met |
+| output at no load, code 8 | steady | (reported) | 2.814 | 2.814 | 2.816 | extracted core | reported |
+| ripple at 20 uA | steady | 150 mV | 93.7 | 71.3 | 105.6 | extracted core | met |
+| ripple at no load | steady | 150 mV | 80.2 | 69.7 | 110.9 | extracted core | met |
+| efficiency at 20 uA | steady | at least 45 % | 45.6 | 47.3 | 40.5 | extracted core | unmet at fast |
+| no-load supply current | steady | 30 uA | 9.09 | 5.94 | 16.22 | extracted core | met (row at tt) |
+| stress, steady | steady | 1.35 V | 1.287 | 1.226 | 1.354 | extracted core | unmet at fast |
 | forward bias, steady | steady | 2 ns | 0.00 | 0.00 | 0.00 | extracted core | met |
-| wake-up to 97 % at 20 uA | wakeup | 4 us | 1.86 | 2.27 | 1.57 | extracted core | met |
-| output at the end of wake-up | wakeup | (reported) | 2.805 | 2.800 | 2.800 | extracted core | reported |
-| stress, wake-up | wakeup | 1.35 V | 1.290 | 1.235 | 1.372 | extracted core | unmet at fast |
+| wake-up to 97 % at 20 uA | wakeup | 4 us | 1.87 | 2.27 | 1.57 | extracted core | met |
+| output at the end of wake-up | wakeup | (reported) | 2.806 | 2.799 | 2.800 | extracted core | reported |
+| stress, wake-up | wakeup | 1.35 V | 1.289 | 1.235 | 1.372 | extracted core | unmet at fast |
 | forward bias, wake-up | wakeup | 2 ns | 0.88 | 0.40 | 0.10 | extracted core | met |
-| stress, power-down entry | pdentry | 1.35 V (own row) | 1.292 | 1.246 | 1.363 | extracted core | unmet at fast |
+| stress, power-down entry | pdentry | 1.35 V (own row) | 1.285 | 1.230 | 1.361 | extracted core | unmet at fast |
 | forward bias, power-down entry | pdentry | 2 ns (own row) | 0.14 | 0.87 | 0.06 | extracted core | met |
 | power-down current | powerdown | 1 uA |  |  | 0.730 | extracted core | met |
 | accuracy after trim | trim | 2.744 to 2.856 V | | | | | not run in CI (trim runs note) |
 | model, sequencer, flow | | | | | | | not built |
 
-The stretch rows are printed and gate nothing: ripple of 75 mV is met at no load at tt and ss
-and missed at ff, and missed at 20 uA at every corner (75.9 mV at ss); 65 % efficiency at tt
-is missed. pdentry (entry, re-enable and a second entry) has two rows of the project's own.
-The accuracy rows need the trim search, which runs outside CI: at tt, ss and ff it chose code
-8 and gave 2.811, 2.815 and 2.816 V at no load and 2.804, 2.800 and 2.801 V at 20 uA (trim
-runs note, on the decks before trtol 1 was added); the mismatch samples have not been run.
+The margins on the met binding rows are 134 mV of output at code 8, 0.6 % of efficiency at
+tt, 61 mV of stress at tt and 115 mV at ss, 39 mV of ripple at fast, 1.73 us of wake-up at
+ss, 1.1 ns of forward bias and 0.27 uA of power-down current. The stretch rows are printed
+and gate nothing: ripple of 75 mV is met at ss at both loads and missed at tt and ff, and 65 %
+efficiency at tt is missed. pdentry (entry, re-enable and a second entry) has two rows of the
+project's own.
+
+The accuracy rows need the trim search, which runs outside CI. At tt and in its eight mismatch
+samples (one `signoff sim benches/trim.toml trim --corner tt --samples 8`, on the circuit with
+the 40 um stage 1 refill NMOS that was tried and not kept) every run met both rows after trim:
+2.797 to 2.818 V at no load and 2.792 to 2.810 V at 20 uA, with codes 7 to 9; before trim the
+20 uA mean spread with a sigma of 13.5 mV. ss and ff chose code 8 on an earlier revision and
+gave 2.815 and 2.816 V at no load and 2.800 and 2.801 V at 20 uA (trim runs note).
 
 Against the schematic (`signoff sim signoff/tekstak.toml steady --corner C --schematic`, one
-run at each corner outside CI), where the four drawn blocks come from their schematics, which
+run at each corner outside CI, on the revision before the clockgen gap switch was moved, with
+the extracted figures of that revision's CI run in parentheses), where the four drawn blocks come from their schematics, which
 carry no estimated wire, well or bottom-plate loads since the blocks were drawn: at tt the
 ripple was 97.8 and 72.2 mV (extracted 93.9 and 70.0), the efficiency 51.7 % (45.8 %) and the
 stress 1.375 V (1.288 V); at ff 106.4 and 117.1 mV (112.6 and 111.9), 44.1 % (40.3 %) and
@@ -135,11 +142,8 @@ been read. The schematic run at ss stopped at its operating point ('timestep too
 gave no figures.
 
 The steady runs at trtol 1 took about 45 minutes of CPU each for 22 us on the extracted core,
-about 125 s per simulated microsecond (read from the process table during the CI run), and
-they set the CI wall time. The CI run took 3387 s in all: 3169 s for the sign-off of the whole
-pump, 160 s for the drawn blocks (DRC, LVS, extraction and block benches) and about a minute
-for the tests and the layout script. Two schematic steady runs shared the 8 cores with it for
-most of that time.
+about 125 s per simulated microsecond, and they set the CI wall time of 3100 s, against the
+architecture's aim of 30 minutes (ci_time in signoff/pending).
 
 ## Use
 

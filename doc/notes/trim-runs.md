@@ -30,10 +30,31 @@ about 0.3 us; at 2.5 us a code, the ratios agree with the operating point to 0.0
 
 ## tt and its eight mismatch samples
 
-`signoff sim benches/trim.toml trim --corner tt --samples 8`, one run of each, on this revision
-of the circuit.
+`signoff sim benches/trim.toml trim --corner tt --samples 8`, one run of each, with the stage 1
+refill NMOS at 40 um, which was tried at the time and not kept (stage 1 refill note), and
+otherwise the circuit of this revision. The drawn blocks came from their extracted layouts.
+The predicted code is the one whose window centre over its ratio is nearest 2.8 V; the
+untrimmed figure is the confirmed 20 uA mean moved back to code 8 by the ratios.
 
-RESULTS
+| run | ratio at code 8 | trip up, down (V) | predicted | codes run | chosen | vout at no load | vout at 20 uA | untrimmed, 20 uA |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.24997 | 0.70199, 0.69695 | 8 | 8 | 8 | 2.81339 | 2.80576 | 2.80576 |
+| sample 1 | 0.25169 | 0.70332, 0.69830 | 9 | 8, 9 | 8 | 2.80053 | 2.79385 | 2.79385 |
+| sample 2 | 0.24980 | 0.70281, 0.69740 | 8 | 8 | 8 | 2.81521 | 2.81027 | 2.81027 |
+| sample 3 | 0.25238 | 0.70625, 0.70110 | 8 | 8 | 8 | 2.80313 | 2.79593 | 2.79593 |
+| sample 4 | 0.25038 | 0.70286, 0.69760 | 8 | 8 | 8 | 2.81709 | 2.80307 | 2.80307 |
+| sample 5 | 0.25091 | 0.69829, 0.69338 | 9 | 9 | 9 | 2.81816 | 2.80822 | 2.78011 |
+| sample 6 | 0.25072 | 0.70421, 0.69876 | 8 | 8 | 8 | 2.80828 | 2.80556 | 2.80556 |
+| sample 7 | 0.25073 | 0.70065, 0.69559 | 9 | 8, 9 | 8 | 2.80187 | 2.79212 | 2.79212 |
+| sample 8 | 0.24925 | 0.70426, 0.69940 | 7 | 7 | 7 | 2.79719 | 2.79447 | 2.82505 |
+
+Every run met both accuracy rows, 2.744 to 2.856 V: 2.7972 to 2.8182 V at no load and 2.7921
+to 2.8103 V at 20 uA, at least 37 mV inside the band. Before trim the 20 uA mean spread from
+2.7801 to 2.8251 V (sigma 13.5 mV over the eight samples). In samples 1 and 7 the predicted
+code 9 missed 2.8 V by more than half a step on the whole pump, and code 8 was run and kept.
+Where code 8 was run, the confirmed means sat 13 to 20 mV above the output that the window
+centre predicts at no load and 6 to 10 mV above it at 20 uA, so the prediction leans low; the
+search does not correct for that.
 
 ## ss and ff
 
