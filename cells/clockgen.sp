@@ -123,9 +123,9 @@ xwm m vss cparasitic c=2f
 * corner together with the rhigh sheet, so the slower string is read at a higher voltage and
 * the two cancel. Its load is switched on only once db has fallen, which halves its static
 * current. The delay is taken from a plain ratioed stage at tap.
-* The long load device sits on the supply side of its switch. With its source on gsup, the
-* channel charge it gave up when gdone was reset lifted gsup 60 mV over vdd while db was still
-* low, 1.36 V across the switch at the fast corner.
+* The long load device sits on the supply side of its switch. Placed below the switch, it gave
+* up its channel charge into the node between them when gdone was reset, 60 mV over vdd while
+* db was still low, and the switch saw 1.36 V at the fast corner.
 * Neither detector has positive feedback. A latching detector flipped with picosecond time
 * constants on a slow input, which stopped the transient solver.
 .subckt timer c gb db vdd vss

@@ -167,7 +167,7 @@ unless a row names another run.
      - Stage 2 breaks before it makes on the low side (a gap of about 27 ns at tt) and holds
        with both plates high, and a resistor in series with each output switch bounds the
        transfer. Stage 1 has no gap, and early in a fast wake-up its refill NMOS sees 1.372 V:
-       open, in signoff/pending. A refill NMOS of 40 um brought it to 1.321 V but cost 0.6
+       open, in signoff/pending. A refill NMOS of 40 um brought it to 1.321 V but cost 0.4
        points of efficiency at tt, leaving 0.16 % of margin, and was not kept; a series
        resistor made it worse (stage 1 refill note).
      - wakeup at every corner, stress_v

@@ -118,7 +118,9 @@ tt, 61 mV of stress at tt and 115 mV at ss, 39 mV of ripple at fast, 1.73 us of 
 ss, 1.1 ns of forward bias and 0.27 uA of power-down current. The stretch rows are printed
 and gate nothing: ripple of 75 mV is met at ss at both loads and missed at tt and ff, and 65 %
 efficiency at tt is missed. pdentry (entry, re-enable and a second entry) has two rows of the
-project's own.
+project's own. Against the CI run before the clockgen gap switch was moved, the tt ripple
+at no load rose from 70.0 to 80.2 mV and the tt efficiency fell from 45.8 to 45.6 %; the
+cause has not been read from the waveforms (clockgen gap switch note).
 
 The accuracy rows need the trim search, which runs outside CI. At tt and in its eight mismatch
 samples (one `signoff sim benches/trim.toml trim --corner tt --samples 8`, on the circuit with

@@ -13,7 +13,7 @@ between it and gdone. The node between them is held at vdd by the load while the
 off, and the channel charge goes to the supply. The detector current and the gap are
 unchanged.
 
-| clockgen testbench, ff, reltol 1e-3, trtol 1 | before | after |
+| clockgen testbench at ff, ngspice run directly with the ff model libraries, reltol 1e-3, trtol 1, step up to 0.2 ns | before | after |
 | --- | --- | --- |
 | gap switch, largest of gs, gd, ds, falling-edge timer | 1.362 V | 1.265 V |
 | gap switch, rising-edge timer | 1.358 V | 1.282 V |
@@ -23,3 +23,9 @@ unchanged.
 
 The bound from the nets did not move, so another net of the block still reaches 94 mV over
 vdd at ff. Which device that is has not been read from the testbench.
+
+In the CI run after the change the steady figures at tt moved more than the change was
+expected to move them: ripple at no load 80.2 mV against 70.0 mV, no-load current 9.09 uA
+against 8.80 uA and efficiency 45.59 % against 45.77 %. The waveforms of the two runs have
+not been compared, so whether the move comes from the switch or from the no-load cycle that
+the window happens to hold is not known.

@@ -1,6 +1,7 @@
 # Efficiency at the fast corner
 
-The steady run at ff gives 40.3 % at 20 uA against the 45 % row (extracted core). To see where
+The steady run at ff gives 40.5 % at 20 uA against the 45 % row (extracted core, CI run of the
+README). To see where
 the supply current goes, one wakeup run at ff was made with a 0 V source in the vdd pin of
 each block, and the last 1.75 us of the run (seven whole cmp cycles at 20 uA, settled) were
 averaged. That window gives 40.6 %, close to the steady figure.

@@ -72,7 +72,8 @@ five to ten other runs.
 ## Largest step
 
 The decks bound the step at 0.2 ns. A steady and a wakeup run at tt with a bound of 2 ns, all
-else the same, took 1786 s and 890 s of CPU, against about 2750 s and 1300 s, because a
+else the same, took 1786 s of CPU and 890 s of wall time, against about 2750 s and 1300 s
+of wall time in CI, because a
 no-load hold is still resolved at about 2200 points a microsecond by the clockgen timers,
 which run on every clock edge. The wakeup figures stayed within a tenth of their margins
 (wake time 0.2 ns, stress 2.3 mV), but the steady efficiency moved from 45.772 % to 45.889 %,

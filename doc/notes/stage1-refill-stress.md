@@ -32,10 +32,10 @@ it share at once with v2, so the refill device saw more, and the block row at ss
 
 The wider refill NMOS refills the undershoot in half the time, and at ff neither the wake-up
 nor the re-enable in pdentry reached 1.35 V on stage 1 any more. It was not kept. Its gate and
-drain add capacitance to both flying nodes, and a steady run at tt with it gave 45.16 %
-efficiency at 20 uA against the 45 % row, where the circuit without it gives 45.77 %; the
-ripple at no load rose from 70.0 to 79.6 mV. A margin of 0.16 % on a binding row is not one
-we would sign, while the stage 1 figure it mends is on a row that stays unmet at ff through
+drain add capacitance to both flying nodes, and a steady run at tt with it (outside CI, with
+the clockgen gap switch already moved) gave 45.16 % efficiency at 20 uA against the 45 % row,
+where the same circuit without it gives 45.59 % in the CI run of the README. A margin of
+0.16 % on a binding row is not one we would sign, while the stage 1 figure it mends is on a row that stays unmet at ff through
 the stage 2 hold entry (1.355 V in the same wakeup run). Two changes have been run; a refill
 NMOS between the two widths has not.
 

@@ -3,8 +3,9 @@
 The trim search (`benches/trim.py`, `make trim CORNER=... SAMPLES=...`) chooses a code for one
 corner or mismatch sample and confirms it on the whole pump. It runs outside CI: each corner
 and sample needs one or two whole-pump runs of 15 us, about 30 minutes of CPU each on the
-extracted core, and the three corners and eight samples would add about 90 minutes of wall
-time on 8 cores. Its rows stay in signoff/pending until it runs in CI.
+extracted core. The three corners and eight samples would add about 400 minutes of CPU, which
+we estimate at about 50 more minutes of wall time on 8 cores beside the present CI; that
+estimate comes from the CPU times of single runs and was not run. Its rows stay in signoff/pending until it runs in CI.
 
 ## Method
 
