@@ -6,7 +6,7 @@ import sys
 import measure
 
 # TIMES OF THE DECKS' STIMULI
-STEADY_LOAD_STEP = 18e-6    # steady: no load before, 20 uA from here
+STEADY_LOAD_STEP = 12e-6    # steady: no load before, 20 uA from here
 STEADY_SETTLE = 1e-6        # steady: the 20 uA window starts this long after the step
 STEADY_WINDOW = 1e-6        # steady: stress and junctions from here on
 WAKE_ENABLE = 0.5e-6        # wakeup: en rises here

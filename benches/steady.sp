@@ -23,12 +23,13 @@ vbias bias_en 0 {vdd}
 xpump vdd 0 vout clk vref trim0 trim1 trim2 trim3 pre run byp bias_en cmp pump
 
 * LOAD
-* None until the load step at 18 us, then 20 uA. A no-load cycle lasts about 6.5 us at tt and
-* 4.5 us at ff, so the first two ends of a burst fall well before the step and the holds
-* after them are seen too. The ammeter carries the load current into the raw file.
+* None until the load step at 12 us, then 20 uA. The no-load window runs from the end of the
+* first burst, under 1 us from release, to the end of the second; a no-load cycle lasts about
+* 6.5 us at tt and 4.5 us at ff, so it closes before the step. The ammeter carries the load
+* current into the raw file.
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 vload vout loadn 0
-iload loadn 0 pwl(0 0 18u 0 18.01u 20u)
+iload loadn 0 pwl(0 0 12u 0 12.01u 20u)
 
 * NEAR THE SETTLED STATE
 * The storage nodes are held at their settled levels while the operating point is found,
@@ -41,7 +42,7 @@ iload loadn 0 pwl(0 0 18u 0 18.01u 20u)
 
 * Solver: gear at reltol 1e-3 with the truncation error held to trtol 1 (solver setting note).
 .options method=gear reltol=1e-3 trtol=1 rshunt=1e12 gmin=1e-13
-.tran 0.1n 22u 0 0.2n
+.tran 0.1n 15u 0 0.2n
 
 .control
 set num_threads=1

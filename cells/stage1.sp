@@ -34,8 +34,8 @@ xc1b9 vb plate_b cap_cmim w=57.68u l=57.68u
 
 * CROSS-COUPLED NMOS REFILL
 * The source sits at vdd, so body effect costs a third of the drive, hence the width.
-xma va vb vdd vss sg13_lv_nmos w=20u l=0.13u ng=10     $ Ron x C1 about 3 ns
-xmb vb va vdd vss sg13_lv_nmos w=20u l=0.13u ng=10
+xma va vb vdd vss sg13_lv_nmos w=40u l=0.13u ng=20     $ Ron x C1 about 1.5 ns: a node left under vdd by its plate edge refills twice as fast as at 20 um (stage 1 refill note)
+xmb vb va vdd vss sg13_lv_nmos w=40u l=0.13u ng=20
 
 * OUTPUT SWITCHES
 * Kept narrow so that one transfer stays bounded while v2 starts from vdd.

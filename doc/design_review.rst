@@ -93,16 +93,16 @@ unless a row names another run.
      - The steady and trim runs were shorter than one no-load burst cycle.
      - serious
      - The steady bench starts just under the lower threshold at no load and measures one
-       whole no-load cycle, between the ends of two bursts, before a step to 20 uA. One
-       cycle rather than two keeps the run at 22 us.
-     - steady at every corner; trim runs outside CI (signoff/pending)
+       whole no-load cycle, between the ends of the first two bursts, before a step to 20 uA
+       at 12 us, in a run of 15 us. The trim bench's whole-pump run is the same deck.
+     - steady at every corner; trim at every corner and mismatch sample
    * - DR12
      - The two load means differ by 31 to 36 mV, so a code chosen from one load leaves
        50 mV of error.
      - minor
      - The trim search centres both loads and tries the neighbouring code when the centre
        misses by more than half a step.
-     - trim, outside CI (signoff/pending)
+     - trim at every corner and mismatch sample
    * - R1
      - Holding the plates does not stop a transfer, so a held node keeps delivering and the
        restart edge overstresses the output switches.
@@ -211,12 +211,11 @@ unless a row names another run.
    * - RC8
      - The accuracy rows printed no figure because no trim bench ran in CI.
      - serious
-     - The trim bench exists (benches/trim.toml, make trim) and chooses each code from a
-       block run of the stopped pump, with the same devices and so the same mismatch as the
-       whole-pump run that confirms it. It does not run in CI: each corner and sample needs
-       one or two whole-pump runs of 15 us, about 30 minutes of CPU each on the extracted
-       core. Open, in signoff/pending.
-     - trim, outside CI (trim runs note)
+     - The trim bench runs in CI as a command bench at the three corners and the eight
+       mismatch samples. It chooses each code from a block run of the stopped pump, with the
+       same devices and so the same mismatch as the whole-pump run that confirms it, and
+       bounds the step of that run at 2 ns (solver setting note, trim).
+     - trim at every corner and mismatch sample (trim runs note)
    * - RC9
      - Power-down current was 0.992 uA at ff against 1 uA, and wake-up 4.47 us at ss.
      - minor

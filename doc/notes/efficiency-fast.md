@@ -42,6 +42,24 @@ A longer channel cuts the reverse current by only a third, because the switch is
 threshold rather than below it, and the slower switch raised the stage 2 stress, so the change
 was not kept. The reverse current scales with the length of the gap, which the timers hold at
 about 26 ns at every corner, and with the threshold of the output switch. Neither a shorter
-gap at ff nor an output switch that is held off through the gap has been tried. The
-comparator's 6.3 uA at ff is set by its rhigh bias, which falls with the sheet at the fast
-corner; it has not been changed.
+gap at ff nor an output switch that is held off through the gap had been tried at that point.
+
+## A shorter gap
+
+The gap is the time for the timer string to fall to the detector's threshold at tapg. Moving
+tapg down the string, with the string's total length kept so the booster delay stays, was run
+in the clockgen block bench at each corner (one run each, gap of q and qb, shortest to longest):
+
+| timer resistors above and below tapg | gap, tt (ns) | gap, ss (ns) | gap, ff (ns) |
+| --- | --- | --- | --- |
+| 18 and 14.5 um (this revision) | 27.8 to 29.0 | not run | 26.2 to 27.2 |
+| 20.5 and 12 um | 26.8 to 28.1 | 24.6 to 25.8 | 25.9 to 27.0 |
+| 27 and 5.5 um | 23.2 to 24.5 | 16.8 to 18.0 | 24.2 to 25.2 |
+
+The tap moves the gap most at ss and least at ff, where the detector's threshold is low and
+its current high: the third setting took 2 ns off the ff gap, which would remove about a
+twelfth of the reverse charge, while the ss gap fell to 16.8 ns, under the 22 ns end of its
+budget, with the booster lead at 16.3 ns against its 15 ns. So the ff gap cannot come down
+far enough to matter before the ss gap breaks its budget. The change was not kept and no
+whole-pump run was made with it. The first row's ff figure is from the clockgen gap switch
+note's run; its ss gap was not run on this revision.

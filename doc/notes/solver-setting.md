@@ -78,3 +78,23 @@ no-load hold is still resolved at about 2200 points a microsecond by the clockge
 which run on every clock edge. The wakeup figures stayed within a tenth of their margins
 (wake time 0.2 ns, stress 2.3 mV), but the steady efficiency moved from 45.772 % to 45.889 %,
 more than a tenth of its 0.77 % margin at tt, so the bound stays at 0.2 ns.
+
+## Trim
+
+The trim search reads only the two mean outputs of its whole-pump run, so its run bounds the
+step at 2 ns instead of 0.2 ns, with the rest of the steady setting. One run of
+`signoff sim signoff/tekstak.toml trim --corner tt --samples 0` at each of three settings,
+on the revision with the 300 um comparator bias resistor (comparator note), code 8 in each:
+
+| setting | vout at no load | vout at 20 uA | wall time of the whole-pump run |
+| --- | --- | --- | --- |
+| reltol 1e-3, step at most 2 ns (trim) | 2.8209 V | 2.8039 V | 24 min |
+| reltol 5e-4, step at most 1 ns (half) | 2.8208 V | 2.8024 V | 29 min |
+| reltol 1e-3, step at most 0.2 ns (the steady run at tt, same deck) | 2.8209 V | 2.8025 V | 34 min |
+
+The means moved by 0.1 and 1.5 mV between the trim setting and half of it, against a tenth of
+their margins in the 2.744 to 2.856 V band of 3.5 and 5.2 mV. The block run of the stopped
+pump gave the same ratios to six digits and trip points within 1 uV at both settings. The
+wall times are those of runs sharing the machine with seven to eight others, one thread each.
+The bound saves less than its factor of ten because a no-load hold is resolved by the clockgen
+timers, as above.

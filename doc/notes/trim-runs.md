@@ -1,11 +1,11 @@
 # Trim runs
 
-The trim search (`benches/trim.py`, `make trim CORNER=... SAMPLES=...`) chooses a code for one
-corner or mismatch sample and confirms it on the whole pump. It runs outside CI: each corner
-and sample needs one or two whole-pump runs of 15 us, about 30 minutes of CPU each on the
-extracted core. The three corners and eight samples would add about 400 minutes of CPU, which
-we estimate at about 50 more minutes of wall time on 8 cores beside the present CI; that
-estimate comes from the CPU times of single runs and was not run. Its rows stay in signoff/pending until it runs in CI.
+The trim search (`benches/trim.py`) chooses a code for one corner or mismatch sample and
+confirms it on the whole pump. It is a command bench of `signoff/tekstak.toml` and runs in CI
+at the three corners and the eight mismatch samples of tt; `make trim CORNER=... SAMPLES=...`
+runs the same bench while designing. Each corner and sample needs one block run of about
+5 minutes and one or two whole-pump runs of 15 us, about 24 minutes each at the trim solver
+setting (solver setting note, trim).
 
 ## Method
 
@@ -29,9 +29,9 @@ version stepped the codes 0.5 us apart after 3 us and read ratios up to 0.15 % o
 operating point at tt, since fb settles through the pass-gate tree with a time constant of
 about 0.3 us; at 2.5 us a code, the ratios agree with the operating point to 0.01 %.
 
-## tt and its eight mismatch samples
+## tt and its eight mismatch samples, an earlier revision
 
-`signoff sim benches/trim.toml trim --corner tt --samples 8`, one run of each, with the stage 1
+One `signoff sim` of the trim bench with `--corner tt --samples 8`, before it ran in CI, one run of each, with the stage 1
 refill NMOS at 40 um, which was tried at the time and not kept (stage 1 refill note), and
 otherwise the circuit of this revision. The drawn blocks came from their extracted layouts.
 The predicted code is the one whose window centre over its ratio is nearest 2.8 V; the
@@ -57,7 +57,7 @@ Where code 8 was run, the confirmed means sat 13 to 20 mV above the output that 
 centre predicts at no load and 6 to 10 mV above it at 20 uA, so the prediction leans low; the
 search does not correct for that.
 
-## ss and ff
+## ss and ff, an earlier revision
 
 Run on the revision before the clockgen gap switch and the stage 1 refill NMOS changed, with
 the block decks of that revision (a divider alone and a comparator alone) and the full 22 us
