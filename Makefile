@@ -23,11 +23,11 @@ CORNER ?= tt
 bench: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Trim search at one corner, as CI runs it; SAMPLES=8 adds the mismatch samples of the typical
-# corner.
+# Trim search at one corner, outside CI; results in doc/notes/trim-runs.md. SAMPLES=8 adds the
+# mismatch samples of the typical corner.
 SAMPLES ?= 0
 trim: gds
-	signoff sim $(CONFIG) trim --corner $(CORNER) --samples $(SAMPLES)
+	signoff sim benches/trim.toml trim --corner $(CORNER) --samples $(SAMPLES)
 
 # Every block bench at the crossings of the ranges, outside CI; results in doc/notes/crossings.md
 crossings: extract

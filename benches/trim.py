@@ -11,14 +11,10 @@ import measure
 TARGET = 2.8
 MID_CODE = 8
 STEP = 0.028                # nominal output step of one trim code, in V
-# The whole-pump run of a code needs one whole no-load cycle, about 6 us at tt, before its
-# step to 20 uA.
+# The whole-pump run of a code needs one whole no-load cycle, about 6.5 us at tt, before its
+# step to 20 uA. It sets these times itself, although they are now those of the steady bench.
 LOAD_STEP = 12e-6
 STOP = 15e-6
-# Largest step of the whole-pump run. The means that this bench reads hold still at a bound
-# ten times that of the steady bench, whose efficiency row needs the finer one (solver
-# setting note, trim).
-MAX_STEP = 2e-9
 
 
 # DECKS
@@ -147,7 +143,6 @@ def pump_deck(root, header, netlist, code):
         elif line.startswith(".tran "):
             words = line.split()
             words[2] = f"{STOP * 1e6:g}u"
-            words[4] = f"{MAX_STEP * 1e9:g}n"
             line = " ".join(words)
         elif line.startswith("write "):
             line = f"write trim{code}.raw"

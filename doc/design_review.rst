@@ -95,14 +95,14 @@ unless a row names another run.
      - The steady bench starts just under the lower threshold at no load and measures one
        whole no-load cycle, between the ends of the first two bursts, before a step to 20 uA
        at 12 us, in a run of 15 us. The trim bench's whole-pump run is the same deck.
-     - steady at every corner; trim at every corner and mismatch sample
+     - steady at every corner; trim runs outside CI (signoff/pending)
    * - DR12
      - The two load means differ by 31 to 36 mV, so a code chosen from one load leaves
        50 mV of error.
      - minor
      - The trim search centres both loads and tries the neighbouring code when the centre
        misses by more than half a step.
-     - trim at every corner and mismatch sample
+     - trim, outside CI (signoff/pending)
    * - R1
      - Holding the plates does not stop a transfer, so a held node keeps delivering and the
        restart edge overstresses the output switches.
@@ -166,10 +166,10 @@ unless a row names another run.
      - serious
      - Stage 2 breaks before it makes on the low side (a gap of about 27 ns at tt) and holds
        with both plates high, and a resistor in series with each output switch bounds the
-       transfer. Stage 1 has no gap, and early in a fast wake-up its refill NMOS sees 1.372 V:
-       open, in signoff/pending. A refill NMOS of 40 um brought it to 1.321 V but cost 0.4
-       points of efficiency at tt, leaving 0.16 % of margin, and was not kept; a series
-       resistor made it worse (stage 1 refill note).
+       transfer. Stage 1 has no gap, and early in a fast wake-up its 20 um refill NMOS saw
+       1.372 V; a series resistor made it worse, and the refill NMOS is now 40 um, 1.321 V,
+       at a cost of 0.4 points of efficiency at tt (stage 1 refill note). The stage 2 hold
+       entry, 1.355 V at ff, is open in signoff/pending (stage 2 hold note).
      - wakeup at every corner, stress_v
    * - RC4
      - Clockgen stack nodes beside the current-starved delays were kicked about 0.3 V past
@@ -211,11 +211,13 @@ unless a row names another run.
    * - RC8
      - The accuracy rows printed no figure because no trim bench ran in CI.
      - serious
-     - The trim bench runs in CI as a command bench at the three corners and the eight
-       mismatch samples. It chooses each code from a block run of the stopped pump, with the
-       same devices and so the same mismatch as the whole-pump run that confirms it, and
-       bounds the step of that run at 2 ns (solver setting note, trim).
-     - trim at every corner and mismatch sample (trim runs note)
+     - The trim bench exists (benches/trim.toml, make trim) and chooses each code from a
+       block run of the stopped pump, with the same devices and so the same mismatch as the
+       whole-pump run that confirms it. It does not run in CI: each corner and sample needs
+       one or two whole-pump runs of 15 us, about 41 minutes each in a CI run, which would
+       take CI near its 120 minute limit. A 2 ns step bound for those runs stopped the
+       solver at ss and in two samples (trim runs note). Open, in signoff/pending.
+     - trim, outside CI (trim runs note)
    * - RC9
      - Power-down current was 0.992 uA at ff against 1 uA, and wake-up 4.47 us at ss.
      - minor
@@ -235,7 +237,8 @@ unless a row names another run.
      - serious
      - Low-side gap of about 27 ns from a timer after each clock edge. Stage 1 has no gap and
        keeps its droop by its share of the charge; early in a fast wake-up that share is too
-       large (stage 1 refill device, signoff/pending).
+       large for a 20 um refill NMOS, and the refill NMOS is now 40 um (stage 1 refill
+       note).
      - steady and wakeup, stress_v; stage 1 devices named in the census
    * - RV3
      - A keeper gated by v2 drags the input switch gate down with its node.
@@ -279,15 +282,16 @@ unless a row names another run.
        driver at ff, 0.17 us into the run, a state no sequence of the pump produces.
      - minor
      - pdentry opens its window at 1 us, before the first entry at 1.5 us, as steady does;
-       the wakeup bench covers the start from power-down (stage 1 refill note). The event
-       was found with the 40 um refill NMOS, which was not kept.
+       the wakeup bench covers the start from power-down (stage 1 refill note).
      - pdentry at every corner, stress_v
    * - RC12
      - At ff 12.5 uA of the 109.5 uA supply current at 20 uA is charge that flows back from
        vout through the stage 2 output switches in the low-side gap and is pumped again, so
        the efficiency is 40.5 %.
      - serious
-     - Open, in signoff/pending. A longer output switch cut the reverse current by a third
-       and raised the stage 2 stress (efficiency at ff note); a shorter gap at ff has not
-       been tried.
+     - Open, in signoff/pending, after three changes that were run and not kept: a longer
+       output switch cut the reverse current by a third and raised the stage 2 stress
+       (efficiency at ff note), a slower comparator gave 41.4 % at ff with 140.5 mV of ripple
+       (comparator note), and a timer tap that shortened the gap at ff by 2 ns took the ss
+       gap under its budget (efficiency at ff note).
      - steady at ff, efficiency_pct; wakeup at ff with a source in each block's supply

@@ -219,11 +219,11 @@ def trim_block_lines():
         return trim.block_deck(folder, "h.spice", "n.spice", 1.2).splitlines()
 
 
-def test_trim_pump_run_takes_its_own_times_and_step_bound(tmp_path):
+def test_trim_pump_run_takes_its_own_times(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "steady.sp").write_text(steady_text())
     deck = trim.pump_deck(str(tmp_path), "h.spice", "n.spice", 8).splitlines()
-    assert "iload loadn 0 pwl(0 0 12u 0 12.01u 20u)" in deck and ".tran 0.1n 15u 0 2n" in deck
+    assert "iload loadn 0 pwl(0 0 12u 0 12.01u 20u)" in deck and ".tran 0.1n 15u 0 0.2n" in deck
     assert ".ic v(vout)=2.7600 v(xpump.v2)=2.38" in deck and "+ v(xpump.u)=1.36" in deck
 
 

@@ -172,7 +172,7 @@ change of the schematics, `python3 benches/savenets.py` rewrites the block of sa
 whole-pump decks (a test fails while a block is out of date). Items
 that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
-`make trim CORNER=tt SAMPLES=8` runs the trim search of one corner and its mismatch samples as
-CI runs it (trim runs note). `make crossings`, which stays outside CI, extracts the drawn
+Two longer runs stay outside CI. `make trim CORNER=tt SAMPLES=8` runs the trim search of one
+corner and its mismatch samples (`benches/trim.toml`), and `make crossings` extracts the drawn
 blocks and runs every block testbench at the crossings of the supply, temperature and process
-ranges; its results are in `doc/notes/crossings.md`.
+ranges. Their results are recorded in `doc/notes/trim-runs.md` and `doc/notes/crossings.md`.

@@ -81,20 +81,19 @@ more than a tenth of its 0.77 % margin at tt, so the bound stays at 0.2 ns.
 
 ## Trim
 
-The trim search reads only the two mean outputs of its whole-pump run, so its run bounds the
-step at 2 ns instead of 0.2 ns, with the rest of the steady setting. One run of
-`signoff sim signoff/tekstak.toml trim --corner tt --samples 0` at each of three settings,
-on the revision with the 300 um comparator bias resistor (comparator note), code 8 in each:
+The trim search reads only the two mean outputs of its whole-pump run, so a larger step bound
+was tried there to bring its cost down. One run of `signoff sim signoff/tekstak.toml trim
+--corner tt --samples 0` at each of three settings, on a revision that differed from this one
+only in its comparator bias resistor (300 um, comparator note), code 8 in each:
 
 | setting | vout at no load | vout at 20 uA | wall time of the whole-pump run |
 | --- | --- | --- | --- |
-| reltol 1e-3, step at most 2 ns (trim) | 2.8209 V | 2.8039 V | 24 min |
+| reltol 1e-3, step at most 2 ns | 2.8209 V | 2.8039 V | 24 min |
 | reltol 5e-4, step at most 1 ns (half) | 2.8208 V | 2.8024 V | 29 min |
 | reltol 1e-3, step at most 0.2 ns (the steady run at tt, same deck) | 2.8209 V | 2.8025 V | 34 min |
 
-The means moved by 0.1 and 1.5 mV between the trim setting and half of it, against a tenth of
-their margins in the 2.744 to 2.856 V band of 3.5 and 5.2 mV. The block run of the stopped
-pump gave the same ratios to six digits and trip points within 1 uV at both settings. The
-wall times are those of runs sharing the machine with seven to eight others, one thread each.
-The bound saves less than its factor of ten because a no-load hold is resolved by the clockgen
-timers, as above.
+At tt the means moved by 0.1 and 1.5 mV against half the tolerance, inside a tenth of their
+margins (3.5 and 5.2 mV). The wall times are those of runs sharing the machine with seven to
+eight others, one thread each. But in a CI run with the 2 ns bound, the whole-pump run stopped
+with 'timestep too small' at vref at ss and in two of the mismatch samples (trim runs note), so
+the setting is not used, and the trim runs keep the steady bench's 0.2 ns bound.

@@ -31,13 +31,24 @@ The resistor slowed the transfer, but it also kept the raised node at 2 vdd inst
 it share at once with v2, so the refill device saw more, and the block row at ss failed.
 
 The wider refill NMOS refills the undershoot in half the time, and at ff neither the wake-up
-nor the re-enable in pdentry reached 1.35 V on stage 1 any more. It was not kept. Its gate and
-drain add capacitance to both flying nodes, and a steady run at tt with it (outside CI, with
-the clockgen gap switch already moved) gave 45.16 % efficiency at 20 uA against the 45 % row,
-where the same circuit without it gives 45.59 % in the CI run of the README. A margin of
-0.16 % on a binding row is not one we would sign, while the stage 1 figure it mends is on a row that stays unmet at ff through
-the stage 2 hold entry (1.355 V in the same wakeup run). Two changes have been run; a refill
-NMOS between the two widths has not.
+nor the re-enable in pdentry reaches 1.35 V on stage 1 any more. Its gate and drain add
+capacitance to both flying nodes, which costs efficiency at tt: 45.17 % at 20 uA with it
+(steady deck of 15 us, extracted core) against 45.59 % without it (22 us deck, CI run of the
+revision before), close to the 0.43 points that the two widths gave with the same 22 us deck
+earlier. That leaves a small margin on the efficiency row at tt, which a slower comparator
+would have widened at the price of the ff ripple and stress (comparator note). It is kept: the
+same run set at ff, one steady, one wakeup and one pdentry run each, gave
+
+| figure at ff | 20 um (CI run of the revision before, 22 us steady deck) | 40 um (15 us steady deck) |
+| --- | --- | --- |
+| stage 1 stress, wakeup | 1.372 V at 1.07 us | 1.321 V at 0.92 us |
+| worst stress, wakeup | 1.372 V, stage 1 | 1.355 V, stage 2 hold entry |
+| worst stress, pdentry | 1.361 V, stage 1 | 1.345 V, clockgen and booster |
+| worst stress, steady | 1.354 V, stage 2 hold entry | 1.355 V, stage 2 hold entry |
+| efficiency, steady | 40.5 % | 40.0 % |
+
+so pdentry meets its row at ff and the stress rows at ff are left to the stage 2 hold entry
+(stage 2 hold note).
 
 With the wider refill NMOS, pdentry's worst figure came from the first plate edge of the run,
 0.17 us after the start (1.353 V on a plate driver PMOS). The bench starts from held levels

@@ -1,11 +1,24 @@
 # Trim runs
 
-The trim search (`benches/trim.py`) chooses a code for one corner or mismatch sample and
-confirms it on the whole pump. It is a command bench of `signoff/tekstak.toml` and runs in CI
-at the three corners and the eight mismatch samples of tt; `make trim CORNER=... SAMPLES=...`
-runs the same bench while designing. Each corner and sample needs one block run of about
-5 minutes and one or two whole-pump runs of 15 us, about 24 minutes each at the trim solver
-setting (solver setting note, trim).
+The trim search (`benches/trim.py`, `make trim CORNER=... SAMPLES=...`) chooses a code for one
+corner or mismatch sample and confirms it on the whole pump. It runs outside CI, from
+`benches/trim.toml`. Each corner and sample needs one block run of about 5 minutes and one or
+two whole-pump runs of 15 us, each about 34 minutes of wall time beside seven other runs and
+41 minutes in a CI run. The three corners and eight samples would add about 600 minutes
+of CPU to CI, which would take its wall time on 8 cores to about 110 minutes, near the
+120 minute limit (an estimate from the run times above, not a CI run). Its rows stay in
+signoff/pending until it runs in CI.
+
+## A CI run with a larger step bound
+
+To bring that cost down, one CI run was started with the trim bench in `signoff/tekstak.toml`
+and its whole-pump runs bounding the step at 2 ns instead of 0.2 ns, a setting that had moved
+the tt means by 0.1 and 1.5 mV against half its tolerance (solver setting note, trim). In that
+run the whole-pump run stopped with 'timestep too small' at node vref at ss (0.27 us), in
+sample 2 (14.95 us) and in sample 3, while tt and ff ran through; the other samples were
+still running when the CI run was stopped. The setting is not converged for every case, so
+no figure of that run is used, and the bench went back outside CI with the steady bench's
+0.2 ns bound. Why the solver fails at vref, the comparator's reference input, was not read.
 
 ## Method
 
@@ -29,13 +42,13 @@ version stepped the codes 0.5 us apart after 3 us and read ratios up to 0.15 % o
 operating point at tt, since fb settles through the pass-gate tree with a time constant of
 about 0.3 us; at 2.5 us a code, the ratios agree with the operating point to 0.01 %.
 
-## tt and its eight mismatch samples, an earlier revision
+## tt and its eight mismatch samples
 
-One `signoff sim` of the trim bench with `--corner tt --samples 8`, before it ran in CI, one run of each, with the stage 1
-refill NMOS at 40 um, which was tried at the time and not kept (stage 1 refill note), and
-otherwise the circuit of this revision. The drawn blocks came from their extracted layouts.
-The predicted code is the one whose window centre over its ratio is nearest 2.8 V; the
-untrimmed figure is the confirmed 20 uA mean moved back to code 8 by the ratios.
+`signoff sim benches/trim.toml trim --corner tt --samples 8`, one run of each, on the circuit
+of this revision, whose 40 um stage 1 refill NMOS was then a trial (stage 1 refill note). The
+drawn blocks came from their extracted layouts. The predicted code is the one whose window
+centre over its ratio is nearest 2.8 V; the untrimmed figure is the confirmed 20 uA mean moved
+back to code 8 by the ratios.
 
 | run | ratio at code 8 | trip up, down (V) | predicted | codes run | chosen | vout at no load | vout at 20 uA | untrimmed, 20 uA |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -57,7 +70,7 @@ Where code 8 was run, the confirmed means sat 13 to 20 mV above the output that 
 centre predicts at no load and 6 to 10 mV above it at 20 uA, so the prediction leans low; the
 search does not correct for that.
 
-## ss and ff, an earlier revision
+## ss and ff
 
 Run on the revision before the clockgen gap switch and the stage 1 refill NMOS changed, with
 the block decks of that revision (a divider alone and a comparator alone) and the full 22 us
