@@ -158,7 +158,7 @@ unless a row names another run.
        (stage 2 hold note). At ff a stage 2 input switch still saw 1.355 V gate-drain at a
        hold entry in the run at trtol 7, where the level shift holds its gate at the node's earlier high level
        while the node falls: open, in signoff/pending.
-     - steady at every corner, 18 us at no load (three holds at tt, four at ff), stress_v and
+     - steady at every corner, 12 us at no load before the step to 20 uA, stress_v and
        ripple_0ua_mv
    * - RC3
      - Current-limited output transfers cannot hold the stress budget during a fast
@@ -167,8 +167,9 @@ unless a row names another run.
      - Stage 2 breaks before it makes on the low side (a gap of about 27 ns at tt) and holds
        with both plates high, and a resistor in series with each output switch bounds the
        transfer. Stage 1 has no gap, and early in a fast wake-up its 20 um refill NMOS saw
-       1.372 V; a series resistor made it worse, and the refill NMOS is now 40 um, 1.321 V,
-       at a cost of 0.4 points of efficiency at tt (stage 1 refill note). The stage 2 hold
+       1.372 V; a series resistor made it worse, and the refill NMOS is now 40 um, 1.286 V,
+       with stage 1's worst device at 1.321 V, at a cost of 0.4 points of efficiency at tt
+       (stage 1 refill note). The stage 2 hold
        entry, 1.355 V at ff, is open in signoff/pending (stage 2 hold note).
      - wakeup at every corner, stress_v
    * - RC4
@@ -176,9 +177,9 @@ unless a row names another run.
        the rails, 1.50 to 1.53 V drain-source at tt and ss.
      - serious
      - The delays are rhigh interval timers into plain gates, with no starved stacks and no
-       positive feedback (clockgen timers note). The largest clockgen figures left are
-       1.290 V at tt, on a timer switch, and 1.359 V at ff on the falling-edge timer
-       switch in steady, over the limit and open in signoff/pending.
+       positive feedback (clockgen timers note). The falling-edge timer switch, 1.359 V at
+       ff, was mended as RC10. The largest clockgen figures left are 1.273 V at tt and
+       1.345 V at ff, on the phase latch at the bias edge of pdentry (census note).
      - clockgen block bench, stress; wakeup and steady census
    * - RC5
      - The level shift upper clamp (1.54 V), the booster restore pair and its selectors
@@ -221,7 +222,7 @@ unless a row names another run.
    * - RC9
      - Power-down current was 0.992 uA at ff against 1 uA, and wake-up 4.47 us at ss.
      - minor
-     - Power-down current is now 0.730 uA at ff and wake-up 2.27 us at ss. Both moved with
+     - Power-down current is now 0.730 uA at ff and wake-up 2.32 us at ss. Both moved with
        the circuit changes of the other rows; no change was made for them alone, and their
        shares were not measured apart.
      - powerdown at ff; wakeup at ss
@@ -249,7 +250,7 @@ unless a row names another run.
        drawn from v2 by one level shift at ff (0.63 uA at tt). wakeup at ss, stress_v, and
        the input switch on level read from one run of the wakeup deck at ss on the extracted
        core: 0.63 to 0.71 V under v2 in the first 300 ns after release, with v2 near 1.0 V,
-       0.93 V at 1.3 us and 1.01 V from 1.5 us on; wake-up still takes 2.27 us
+       0.93 V at 1.3 us and 1.01 V from 1.5 us on; wake-up took 2.27 us in that run
    * - RV4
      - Closing the bypass switch at power-down entry dumps vout into v2.
      - serious
@@ -264,10 +265,11 @@ unless a row names another run.
    * - RV6
      - The CPU time of the benches exceeds the 30 minute aim.
      - minor
-     - Still open. The whole pump on the extracted core runs at about 125 s of CPU per
-       simulated us at trtol 1, so steady (22 us) takes about 45 minutes of CPU at each
-       corner and sets the CI wall time of about 3100 s; trim runs outside CI (ci_time and
-       trim_in_ci in signoff/pending).
+     - Still open. The whole pump on the extracted core runs at about 125 to 170 s per
+       simulated us at trtol 1, so steady, cut from 22 to 15 us, still takes about 42 minutes
+       at each corner and sets the CI wall time of 2842 s. The trim search would take CI near
+       its 120 minute limit and runs outside CI; a 2 ns step bound that would have made it
+       cheaper stopped the solver at ss (ci_time and trim_in_ci in signoff/pending).
      - CI wall time, recorded in the README
    * - RC10
      - At each reset of a clockgen timer the long load device of the gap detector gave up
@@ -287,7 +289,7 @@ unless a row names another run.
    * - RC12
      - At ff 12.5 uA of the 109.5 uA supply current at 20 uA is charge that flows back from
        vout through the stage 2 output switches in the low-side gap and is pumped again, so
-       the efficiency is 40.5 %.
+       the efficiency was 40.5 % (40.0 % with the 40 um stage 1 refill NMOS).
      - serious
      - Open, in signoff/pending, after three changes that were run and not kept: a longer
        output switch cut the reverse current by a third and raised the stage 2 stress

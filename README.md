@@ -84,50 +84,54 @@ burst restarts.
 ## Results
 
 Every figure below comes from one `signoff run signoff/tekstak.toml`, run by `.ci/run` on a
-clean clone with an empty HOME on 2026-12-25 (3100 s of wall time on 8 cores, exit 0, SIGNOFF
+clean clone with an empty HOME on 2026-12-25 (2842 s of wall time on 8 cores, exit 0, SIGNOFF
 OPEN for the pump with every failure on the pending list and SIGNOFF PASS for the drawn
-blocks). The whole-pump benches take stage 1, stage 2, the boosters and the level shifts from
-their extracted layouts (capacitance only) and the pre-charge, clockgen, comparator and
-divider from their schematics; every figure is one continuous run from a physical start with
-gear at reltol 1e-3 and trtol 1 (solver setting note). Steady and pdentry open their stress
-and junction windows at 1 us, wakeup at 50 ns. Unmet rows stand in `signoff/pending` with
-their reasons.
+blocks; two trim runs outside CI shared the machine for its last 22 minutes). The whole-pump
+benches take stage 1, stage 2, the boosters and the level shifts from their extracted layouts
+(capacitance only) and the pre-charge, clockgen, comparator and divider from their schematics;
+every figure is one continuous run from a physical start with gear at reltol 1e-3 and trtol 1
+(solver setting note). Steady runs 15 us with its step to 20 uA at 12 us. Steady and pdentry
+open their stress and junction windows at 1 us, wakeup at 50 ns. Unmet rows stand in
+`signoff/pending` with their reasons.
 
 | row | bench | limit | tt | slow | fast | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| output at 20 uA, code 8 | steady | 2.66 to 2.94 V | 2.806 | 2.801 | 2.801 | extracted core | met |
-| output at no load, code 8 | steady | (reported) | 2.814 | 2.814 | 2.816 | extracted core | reported |
-| ripple at 20 uA | steady | 150 mV | 93.7 | 71.3 | 105.6 | extracted core | met |
-| ripple at no load | steady | 150 mV | 80.2 | 69.7 | 110.9 | extracted core | met |
-| efficiency at 20 uA | steady | at least 45 % | 45.6 | 47.3 | 40.5 | extracted core | unmet at fast |
-| no-load supply current | steady | 30 uA | 9.09 | 5.94 | 16.22 | extracted core | met (row at tt) |
-| stress, steady | steady | 1.35 V | 1.287 | 1.226 | 1.354 | extracted core | unmet at fast |
+| output at 20 uA, code 8 | steady | 2.66 to 2.94 V | 2.806 | 2.801 | 2.803 | extracted core | met |
+| output at no load, code 8 | steady | (reported) | 2.813 | 2.813 | 2.815 | extracted core | reported |
+| ripple at 20 uA | steady | 150 mV | 95.0 | 71.3 | 111.6 | extracted core | met |
+| ripple at no load | steady | 150 mV | 79.6 | 69.4 | 110.4 | extracted core | met |
+| efficiency at 20 uA | steady | at least 45 % | 45.2 | 46.6 | 40.0 | extracted core | unmet at fast |
+| no-load supply current | steady | 30 uA | 9.05 | 5.99 | 16.15 | extracted core | met (row at tt) |
+| stress, steady | steady | 1.35 V | 1.289 | 1.225 | 1.355 | extracted core | unmet at fast |
 | forward bias, steady | steady | 2 ns | 0.00 | 0.00 | 0.00 | extracted core | met |
-| wake-up to 97 % at 20 uA | wakeup | 4 us | 1.87 | 2.27 | 1.57 | extracted core | met |
-| output at the end of wake-up | wakeup | (reported) | 2.806 | 2.799 | 2.800 | extracted core | reported |
-| stress, wake-up | wakeup | 1.35 V | 1.289 | 1.235 | 1.372 | extracted core | unmet at fast |
-| forward bias, wake-up | wakeup | 2 ns | 0.88 | 0.40 | 0.10 | extracted core | met |
-| stress, power-down entry | pdentry | 1.35 V (own row) | 1.285 | 1.230 | 1.361 | extracted core | unmet at fast |
-| forward bias, power-down entry | pdentry | 2 ns (own row) | 0.14 | 0.87 | 0.06 | extracted core | met |
+| wake-up to 97 % at 20 uA | wakeup | 4 us | 1.87 | 2.32 | 1.57 | extracted core | met |
+| output at the end of wake-up | wakeup | (reported) | 2.806 | 2.801 | 2.804 | extracted core | reported |
+| stress, wake-up | wakeup | 1.35 V | 1.289 | 1.235 | 1.355 | extracted core | unmet at fast |
+| forward bias, wake-up | wakeup | 2 ns | 0.87 | 0.40 | 0.09 | extracted core | met |
+| stress, power-down entry | pdentry | 1.35 V (own row) | 1.286 | 1.231 | 1.345 | extracted core | met |
+| forward bias, power-down entry | pdentry | 2 ns (own row) | 0.14 | 0.88 | 0.06 | extracted core | met |
 | power-down current | powerdown | 1 uA |  |  | 0.730 | extracted core | met |
 | accuracy after trim | trim | 2.744 to 2.856 V | | | | | not run in CI (trim runs note) |
 | model, sequencer, flow | | | | | | | not built |
 
-The margins on the met binding rows are 134 mV of output at code 8, 0.6 % of efficiency at
-tt, 61 mV of stress at tt and 115 mV at ss, 39 mV of ripple at fast, 1.73 us of wake-up at
-ss, 1.1 ns of forward bias and 0.27 uA of power-down current. The stretch rows are printed
-and gate nothing: ripple of 75 mV is met at ss at both loads and missed at tt and ff, and 65 %
-efficiency at tt is missed. pdentry (entry, re-enable and a second entry) has two rows of the
-project's own. Against the CI run before the clockgen gap switch was moved, the tt ripple
-at no load rose from 70.0 to 80.2 mV and the tt efficiency fell from 45.8 to 45.6 %; the
-cause has not been read from the waveforms (clockgen gap switch note).
+The margins on the met binding rows are 134 mV of output at code 8, 0.17 % of efficiency at
+tt, 61 mV of stress at tt and 115 mV at ss, 38 mV of ripple at fast, 1.68 us of wake-up at
+ss, 1.1 ns of forward bias and 0.27 uA of power-down current; pdentry's own stress row is met
+at ff by 5 mV. The stretch rows are printed and gate nothing: ripple of 75 mV is met at ss at
+both loads and missed at tt and ff, and 65 % efficiency at tt is missed. pdentry (entry,
+re-enable and a second entry) has two rows of the project's own. Against the CI run of the
+revision before, with a 20 um stage 1 refill NMOS and a 22 us steady deck, the tt efficiency
+fell from 45.6 to 45.2 % and the ff efficiency from 40.5 to 40.0 %, the worst ff stress moved
+from the stage 1 refill NMOS (1.372 V) to the stage 2 hold entry (1.355 V), and pdentry came
+inside its row at ff (stage 1 refill note). The efficiency margin at tt is small; a slower
+comparator that would have widened it raised the ff ripple to 140.5 mV (comparator note).
 
-The accuracy rows need the trim search, which runs outside CI. At tt and in its eight mismatch
-samples (one `signoff sim benches/trim.toml trim --corner tt --samples 8`, on the circuit with
-the 40 um stage 1 refill NMOS that was tried and not kept) every run met both rows after trim:
-2.797 to 2.818 V at no load and 2.792 to 2.810 V at 20 uA, with codes 7 to 9; before trim the
-20 uA mean spread with a sigma of 13.5 mV. ss and ff chose code 8 on an earlier revision and
-gave 2.815 and 2.816 V at no load and 2.800 and 2.801 V at 20 uA (trim runs note).
+The accuracy rows need the trim search, which runs outside CI (trim_in_ci in signoff/pending).
+At tt and in its eight mismatch samples (one `signoff sim benches/trim.toml trim --corner tt
+--samples 8` on this circuit) every run met both rows after trim: 2.797 to 2.818 V at no load
+and 2.792 to 2.810 V at 20 uA, with codes 7 to 9; before trim the 20 uA mean spread with a
+sigma of 13.5 mV. ss and ff chose code 8 on an earlier revision and gave 2.815 and 2.816 V at
+no load and 2.800 and 2.801 V at 20 uA (trim runs note).
 
 Against the schematic (`signoff sim signoff/tekstak.toml steady --corner C --schematic`, one
 run at each corner outside CI, on the revision before the clockgen gap switch was moved, with
@@ -143,9 +147,10 @@ a booster (xnu1, drain-source, 19.2 to 19.4 us), 7 % at tt and 3 % at ff; its wa
 been read. The schematic run at ss stopped at its operating point ('timestep too small') and
 gave no figures.
 
-The steady runs at trtol 1 took about 45 minutes of CPU each for 22 us on the extracted core,
-about 125 s per simulated microsecond, and they set the CI wall time of 3100 s, against the
-architecture's aim of 30 minutes (ci_time in signoff/pending).
+The steady runs took 41.5 to 43.1 minutes of wall time each in this CI run, one thread each
+with up to eight runs on the 8 cores, about 170 s per simulated microsecond, and they set the
+CI wall time of 2842 s against the architecture's aim of 30 minutes (ci_time in
+signoff/pending).
 
 ## Use
 

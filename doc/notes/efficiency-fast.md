@@ -1,7 +1,8 @@
 # Efficiency at the fast corner
 
-The steady run at ff gives 40.5 % at 20 uA against the 45 % row (extracted core, CI run of the
-README). To see where
+The steady run at ff gave 40.5 % at 20 uA against the 45 % row (extracted core, CI run of the
+revision with the 20 um stage 1 refill NMOS), and gives 40.0 % with the 40 um one (CI run of
+the README, stage 1 refill note). To see where
 the supply current goes, one wakeup run at ff was made with a 0 V source in the vdd pin of
 each block, and the last 1.75 us of the run (seven whole cmp cycles at 20 uA, settled) were
 averaged. That window gives 40.6 %, close to the steady figure.
@@ -43,6 +44,12 @@ threshold rather than below it, and the slower switch raised the stage 2 stress,
 was not kept. The reverse current scales with the length of the gap, which the timers hold at
 about 26 ns at every corner, and with the threshold of the output switch. Neither a shorter
 gap at ff nor an output switch that is held off through the gap had been tried at that point.
+
+## A slower comparator
+
+A comparator bias resistor of 300 um in place of 150 um gave 41.4 % at ff and 47.0 % at tt,
+but raised the ff ripple at 20 uA to 140.5 mV and the ff stress to 1.378 V (comparator note).
+It was not kept.
 
 ## A shorter gap
 

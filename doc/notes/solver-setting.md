@@ -31,9 +31,11 @@ stress.
 
 ## Half the tolerance
 
-Each bench was run once more at half its reltol, with everything else the same: the decks
-of this revision, the extracted core, tt (powerdown at ff, where its row binds), one thread
-per run. The figures at reltol 1e-3 are those of the CI run in the README. A figure may move
+Each bench was run once more at half its reltol, with everything else the same: the extracted
+core, tt (powerdown at ff, where its row binds), one thread per run. These runs were made on an
+earlier revision, with the 20 um stage 1 refill NMOS, the clockgen gap detector load below its
+switch and a steady deck of 22 us, and the figures at reltol 1e-3 are those of that revision's
+CI run. They have not been repeated on this revision. A figure may move
 by no more than a tenth of its row's margin.
 
 | bench | figure | reltol 1e-3 | reltol 5e-4 | moved | tenth of margin |
@@ -63,11 +65,12 @@ The half-tolerance runs were made at tt only; the other corners were not repeate
 
 ## Rate
 
-At trtol 1 the whole pump on the extracted core runs at about 125 s of CPU per simulated
-microsecond in steady (about 45 minutes of CPU for 22 us in the CI run of the README, read
-from the process table), and the wakeup run at tt (7.5 us) took 22 minutes of wall time sharing
-the machine. The half-tolerance steady run took 65 minutes sharing the machine with
-five to ten other runs.
+At trtol 1 the whole pump on the extracted core ran at about 125 s of CPU per simulated
+microsecond in the 22 us steady runs of an earlier CI run (about 45 minutes of CPU each, read
+from the process table). In the CI run of the README the 15 us steady runs took 41.5 to 43.1
+minutes of wall time each, one thread each with up to eight runs on the 8 cores, about 170 s a
+simulated microsecond; the shorter deck spends a larger share of its time pumping. The wakeup
+runs (7.5 us) took 27 to 30 minutes and the pdentry runs 20 to 24 minutes in the same CI run.
 
 ## Largest step
 

@@ -37,11 +37,13 @@ capacitance to both flying nodes, which costs efficiency at tt: 45.17 % at 20 uA
 revision before), close to the 0.43 points that the two widths gave with the same 22 us deck
 earlier. That leaves a small margin on the efficiency row at tt, which a slower comparator
 would have widened at the price of the ff ripple and stress (comparator note). It is kept: the
-same run set at ff, one steady, one wakeup and one pdentry run each, gave
+same run set at ff, one steady, one wakeup and one pdentry run each, gave the figures below,
+which the CI run of the README repeated to the last digit:
 
 | figure at ff | 20 um (CI run of the revision before, 22 us steady deck) | 40 um (15 us steady deck) |
 | --- | --- | --- |
-| stage 1 stress, wakeup | 1.372 V at 1.07 us | 1.321 V at 0.92 us |
+| stage 1 refill NMOS, wakeup | 1.372 V at 1.07 us | 1.286 V at 1.12 us |
+| worst stage 1 device, wakeup | 1.372 V, refill NMOS | 1.321 V at 0.92 us, plate driver xpa2 |
 | worst stress, wakeup | 1.372 V, stage 1 | 1.355 V, stage 2 hold entry |
 | worst stress, pdentry | 1.361 V, stage 1 | 1.345 V, clockgen and booster |
 | worst stress, steady | 1.354 V, stage 2 hold entry | 1.355 V, stage 2 hold entry |
