@@ -125,13 +125,18 @@ fell from 45.6 to 45.2 % and the ff efficiency from 40.5 to 40.0 %, the worst ff
 from the stage 1 refill NMOS (1.372 V) to the stage 2 hold entry (1.355 V), and pdentry came
 inside its row at ff (stage 1 refill note). The efficiency margin at tt is small; a slower
 comparator that would have widened it raised the ff ripple to 140.5 mV (comparator note).
+At half the reltol, at tt, the no-load ripple and mean and the efficiency at 20 uA moved by
+more than a tenth of their margins (79.6 to 93.6 mV, 6.3 mV and 0.023 %), while every row stayed
+met; the no-load window holds a single cycle (steady_noload_convergence in signoff/pending,
+solver setting note).
 
 The accuracy rows need the trim search, which runs outside CI (trim_in_ci in signoff/pending).
 At tt and in its eight mismatch samples (one `signoff sim benches/trim.toml trim --corner tt
 --samples 8` on this circuit) every run met both rows after trim: 2.797 to 2.818 V at no load
 and 2.792 to 2.810 V at 20 uA, with codes 7 to 9; before trim the 20 uA mean spread with a
-sigma of 13.5 mV. ss and ff chose code 8 on an earlier revision and gave 2.815 and 2.816 V at
-no load and 2.800 and 2.801 V at 20 uA (trim runs note).
+sigma of 13.5 mV. ss and ff, one `signoff sim benches/trim.toml trim --corner C` each on this
+circuit, chose code 8 and gave 2.813 and 2.815 V at no load and 2.801 and 2.803 V at 20 uA
+(trim runs note).
 
 Against the schematic (`signoff sim signoff/tekstak.toml steady --corner C --schematic`, one
 run at each corner outside CI, on the revision before the clockgen gap switch was moved, with

@@ -63,6 +63,38 @@ same figures by up to 5.1 mV of stress between reltol 1e-3 and 5e-4.
 
 The half-tolerance runs were made at tt only; the other corners were not repeated.
 
+## Half the tolerance, this revision
+
+The three transient benches at tt were run once more at reltol 5e-4 on this revision (40 um
+stage 1 refill NMOS, 15 us steady deck), with `signoff sim signoff/tekstak.toml B --corner tt`
+and only the reltol of the deck changed, against the CI run of the README:
+
+| bench | figure | reltol 1e-3 | reltol 5e-4 | moved | tenth of margin |
+| --- | --- | --- | --- | --- | --- |
+| wakeup | wake_us | 1.86683 | 1.86686 | 0.03 ns | 213 ns |
+| wakeup | stress_v | 1.28878 | 1.28826 | 0.5 mV | 6.1 mV |
+| wakeup | forward_ns | 0.8718 | 0.8705 | 0.001 ns | 0.113 ns |
+| wakeup | final_v | 2.80618 | 2.80618 | 0 | 5.0 mV (accuracy) |
+| steady | vout_20ua_v | 2.80576 | 2.80509 | 0.7 mV | 5.0 mV (accuracy) |
+| steady | ripple_20ua_mv | 95.048 | 94.084 | 1.0 mV | 5.5 mV |
+| steady | efficiency_pct | 45.174 | 45.197 | 0.023 % | 0.017 % |
+| steady | vout_0ua_v | 2.81339 | 2.81971 | 6.3 mV | 4.3 mV (accuracy) |
+| steady | ripple_0ua_mv | 79.628 | 93.637 | 14.0 mV | 7.0 mV |
+| steady | idd_0ua_ua | 9.054 | 8.948 | 0.11 uA | 2.1 uA |
+| steady | stress_v | 1.28888 | 1.28831 | 0.6 mV | 6.1 mV |
+| pdentry | stress_v | 1.28575 | 1.28777 | 2.0 mV | 6.4 mV |
+| pdentry | forward_ns | 0.1380 | 0.1381 | 0.0001 ns | 0.186 ns |
+
+Three steady figures move by more than a tenth of their margins: the no-load mean and ripple,
+and the efficiency at 20 uA, whose margin at tt is only 0.17 %. The no-load figures come from
+one cycle between the ends of the first two bursts, and a burst ends on the first clock edge
+after the comparator decides, so a shift of the decision across an edge adds or removes a
+whole transfer, which moves the cycle's peak and its mean together. That is the likely cause;
+the waveforms of the two runs were not compared. Both settings meet every row they judge, but
+the no-load figures of a single cycle are not converged in the sense of this note, and they
+stay on the pending list (steady_noload_convergence) until the window holds enough cycles or
+the cause is read.
+
 ## Rate
 
 At trtol 1 the whole pump on the extracted core ran at about 125 s of CPU per simulated

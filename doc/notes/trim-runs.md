@@ -72,14 +72,14 @@ search does not correct for that.
 
 ## ss and ff
 
-Run on the revision before the clockgen gap switch and the stage 1 refill NMOS changed, with
-the block decks of that revision (a divider alone and a comparator alone) and the full 22 us
-steady deck at ngspice's default trtol of 7.
+`signoff sim benches/trim.toml trim --corner C --samples 0` at slow and at fast, one run each
+on the circuit of this revision, with the steady bench's setting:
 
-| corner | ratio at code 0, 8, 15 | trip up, down (V) | code | vout at no load | vout at 20 uA |
-| --- | --- | --- | --- | --- | --- |
-| slow | 0.27158, 0.24995, 0.23368 | 0.70200, 0.69704 | 8 | 2.8147 | 2.7998 |
-| fast | 0.27200, 0.25010, 0.23359 | 0.70227, 0.69670 | 8 | 2.8158 | 2.8006 |
+| corner | ratio at code 0, 8, 15 | trip up, down (V) | predicted | codes run | vout at no load | vout at 20 uA |
+| --- | --- | --- | --- | --- | --- | --- |
+| slow | 0.27156, 0.24991, 0.23370 | 0.70200, 0.69712 | 8 | 8 | 2.81344 | 2.80085 |
+| fast | 0.27199, 0.25009, 0.23358 | 0.70228, 0.69668 | 8 | 8 | 2.81535 | 2.80298 |
 
-Both chose code 8 and met both accuracy rows at it without a neighbour code. They have not
-been run again on this revision.
+Both chose code 8 and met both accuracy rows at it without a neighbour code, at least 40 mV
+inside the band. Their whole-pump runs are the steady deck at code 8, and their means equal
+the steady figures of the CI run of the README to the last digit printed.
