@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the
-specification and the plan and worked concrete cases through it by reading the plan (DR1 to
-DR12). A second reading of the plan and the specification gave R1 to R5. The first whole-pump
-circuit was then reviewed by reading the waveforms of its wakeup and steady runs (RC1 to RC9),
-and the plan as changed after that circuit was reviewed by reading it again (RV1 to RV6).
-RC10 to RC12 were found later, in the runs of the fast corner. Each finding below names the
-case that fails, its severity, what the design does about it and the run that covers it.
-Figures come from the runs named in the README results table, all on the extracted core,
-unless a row names another run.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification
+and the plan and worked concrete cases through it by reading the plan (DR1 to DR12). A second
+reading of the plan and the specification gave R1 to R5. The first whole-pump circuit was then
+reviewed by reading the waveforms of its wakeup and steady runs (RC1 to RC9), and the plan as
+changed after that circuit was reviewed by reading it again (RV1 to RV6). RC10 to RC12 were
+found later, in the runs of the fast corner, and RC13 in the half-tolerance runs. Each finding
+below names the case that fails, its severity, what the design does about it and the run that
+covers it. Figures come from the runs named in the README results table, all on the extracted
+core, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,12 @@ unless a row names another run.
        (comparator note), and a timer tap that shortened the gap at ff by 2 ns took the ss
        gap under its budget (efficiency at ff note).
      - steady at ff, efficiency_pct; wakeup at ff with a source in each block's supply
+   * - RC13
+     - The steady bench's operating point has more than one solution: the clockgen's enable
+       and sample registers are left free, and at two reltols they came out in opposite
+       states, so the first burst and the no-load cycle after it differ (79.6 against
+       93.6 mV of no-load ripple at tt).
+     - serious
+     - Open, in signoff/pending (steady_noload_convergence): the bench must pin the
+       registers' starting state (solver setting note).
+     - steady at tt at reltol 1e-3 and 5e-4, raw files compared

@@ -127,8 +127,9 @@ inside its row at ff (stage 1 refill note). The efficiency margin at tt is small
 comparator that would have widened it raised the ff ripple to 140.5 mV (comparator note).
 At half the reltol, at tt, the no-load ripple and mean and the efficiency at 20 uA moved by
 more than a tenth of their margins (79.6 to 93.6 mV, 6.3 mV and 0.023 %), while every row stayed
-met; the no-load window holds a single cycle (steady_noload_convergence in signoff/pending,
-solver setting note).
+met. The two runs started from different operating points, with the clockgen's enable and
+sample registers in opposite states, so the first burst and the no-load cycle after it differ
+(steady_noload_convergence in signoff/pending, solver setting note).
 
 The accuracy rows need the trim search, which runs outside CI (trim_in_ci in signoff/pending).
 At tt and in its eight mismatch samples (one `signoff sim benches/trim.toml trim --corner tt

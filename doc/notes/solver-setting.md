@@ -86,14 +86,18 @@ and only the reltol of the deck changed, against the CI run of the README:
 | pdentry | forward_ns | 0.1380 | 0.1381 | 0.0001 ns | 0.186 ns |
 
 Three steady figures move by more than a tenth of their margins: the no-load mean and ripple,
-and the efficiency at 20 uA, whose margin at tt is only 0.17 %. The no-load figures come from
-one cycle between the ends of the first two bursts, and a burst ends on the first clock edge
-after the comparator decides, so a shift of the decision across an edge adds or removes a
-whole transfer, which moves the cycle's peak and its mean together. That is the likely cause;
-the waveforms of the two runs were not compared. Both settings meet every row they judge, but
-the no-load figures of a single cycle are not converged in the sense of this note, and they
-stay on the pending list (steady_noload_convergence) until the window holds enough cycles or
-the cause is read.
+and the efficiency at 20 uA, whose margin at tt is only 0.17 %. Both steady decks were run
+again outside signoff, keeping their raw files, and compared. The two runs do not start from
+the same state. At reltol 1e-3 the operating point needed source stepping after both gmin
+stepping methods failed, while at 5e-4 dynamic gmin stepping converged, and the clockgen's
+enable and sample registers (xen1, xen2, xsample, sb) came out in opposite states at t = 0.
+From there the first burst ended at 0.338 us against 0.320 us and peaked at 2.867 V against
+2.881 V (0.375 us), and the no-load cycle ran to 7.31 us against 9.07 us. The no-load window
+opens at the end of that first burst, so its peak and mean follow the start. The move comes
+from the operating point of the bench, which has more than one solution while the clockgen
+registers are left free, not from the integration. Both settings meet every row they judge,
+but these figures stay on the pending list (steady_noload_convergence) until the bench pins
+the registers' starting state and the half-tolerance run is made again.
 
 ## Rate
 
