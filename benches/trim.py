@@ -11,7 +11,7 @@ import measure
 TARGET = 2.8
 MID_CODE = 8
 STEP = 0.028                # nominal output step of one trim code, in V
-# The whole-pump run of a code needs one whole no-load cycle, about 6.5 us at tt, before its
+# The whole-pump run of a code needs one whole no-load cycle, 7 to 9 us at tt, before its
 # step to 20 uA. It sets these times itself, although they are now those of the steady bench.
 LOAD_STEP = 12e-6
 STOP = 15e-6

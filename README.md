@@ -86,7 +86,7 @@ burst restarts.
 Every figure below comes from one `signoff run signoff/tekstak.toml`, run by `.ci/run` on a
 clean clone with an empty HOME on 2026-12-25 (2842 s of wall time on 8 cores, exit 0, SIGNOFF
 OPEN for the pump with every failure on the pending list and SIGNOFF PASS for the drawn
-blocks; two trim runs outside CI shared the machine for its last 22 minutes). The whole-pump
+blocks; two trim runs outside CI shared the machine for its last 20 minutes). The whole-pump
 benches take stage 1, stage 2, the boosters and the level shifts from their extracted layouts
 (capacitance only) and the pre-charge, clockgen, comparator and divider from their schematics;
 every figure is one continuous run from a physical start with gear at reltol 1e-3 and trtol 1

@@ -41,7 +41,9 @@ NMOS of this revision:
 | 225 um | 45.81 / 40.76 % | 92.3 / 137.4 | 97.7 / 110.4 | 1.379 / 1.379 V |
 | 300 um | 47.03 / 41.39 % | 98.0 / 140.5 | 98.1 / 89.9 | 1.378 / 1.377 V |
 
-The efficiency gains far more than the microamp saved, which is worth about 0.4 points at tt.
+The no-load ripple in this table comes from the single no-load cycle of the steady bench, which
+depends on the bench's starting state (design review RC13), so it does not rank the
+resistors. The efficiency gains far more than the microamp saved, which is worth about 0.4 points at tt.
 The likely reason, not counted from the waveforms, is that a slower decision lets each burst
 run on, so there are fewer holds, and each hold entry and restart costs charge. The ripple at
 20 uA at ff comes within 10 mV of its 150 mV row, and the stage 2 hold entry at ff, where the

@@ -21,7 +21,7 @@ Against the rows of the drawn blocks (signoff/core.toml) and the checks the test
 | levelshift | off level above its node | 0.95 to 1.35 V | 1.163 | 1.130 | 1.150 | 1.275 |
 | booster | output swing | 2.1 V | 2.279 | 2.278 | 2.278 | 2.519 |
 | booster | hi swing | 0.7 V | 1.001 | 0.946 | 0.985 | 1.079 |
-| stage1 | v2 at 30 uA | 2.15 V | 2.227 | 2.222 | 2.224 | 2.466 |
+| stage1 | v2 at 30 uA | 2.15 V | 2.225 | 2.220 | 2.222 | 2.464 |
 | stage2 | vout at 20 uA | 2.9 V | 2.962 | **2.862** | 2.970 | 3.132 |
 | clockgen | low-side gap | | 22.3 to 23.4 ns | 25.1 to 26.3 ns | 18.4 to 19.2 ns | **40.5 to 42.1 ns** |
 | clockgen | booster input delay | | 10.3 to 11.6 ns | 9.6 to 10.8 ns | 9.0 to 10.1 ns | 15.0 to 16.8 ns |
@@ -30,6 +30,10 @@ Against the rows of the drawn blocks (signoff/core.toml) and the checks the test
 | comparator | hysteresis | | 4.65 mV | 5.31 mV | 4.58 mV | 5.34 mV |
 | comparator | output in power-down | vdd | 1.14 | 1.14 | 1.14 | 1.26 |
 | divider | worst fb error after a 50 mV step | | -6.8 % | -6.2 % | -8.5 % | +5.4 % |
+
+The stage 1 row is from `python3 benches/crossings.py benches/blocks/stage1.sp`, run again
+after its refill NMOS was widened to 40 um (stage 1 refill note); with 20 um it gave 2.227,
+2.222, 2.224 and 2.466 V. The other rows were not run again.
 
 Two crossings fail, and both stand in the pending list.
 

@@ -64,8 +64,8 @@ in the clockgen block bench at each corner (one run each, gap of q and qb, short
 | 27 and 5.5 um | 23.2 to 24.5 | 16.8 to 18.0 | 24.2 to 25.2 |
 
 The tap moves the gap most at ss and least at ff, where the detector's threshold is low and
-its current high: the third setting took 2 ns off the ff gap, which would remove about a
-twelfth of the reverse charge, while the ss gap fell to 16.8 ns, under the 22 ns end of its
+its current high: the third setting took 2 ns off the ff gap, which would remove about
+8 % of the reverse charge, while the ss gap fell to 16.8 ns, under the 22 ns end of its
 budget, with the booster lead at 16.3 ns against its 15 ns. So the ff gap cannot come down
 far enough to matter before the ss gap breaks its budget. The change was not kept and no
 whole-pump run was made with it. The first row's ff figure is from the clockgen gap switch

@@ -32,7 +32,7 @@ no figure of that run is used, and the bench went back outside CI with the stead
   sample 1 header, and a different one with sample 2.
 - The code whose predicted output, the window centre over the ratio, is nearest 2.8 V is run
   on the whole pump: the steady deck at that code, shortened to 15 us with the step to 20 uA at
-  12 us, which leaves one whole no-load cycle (about 6.5 us at tt) before the step.
+  12 us, which leaves one whole no-load cycle (7 to 9 us at tt, solver setting note) before the step.
 - A neighbour code is run only if the mean of the two confirmed loads misses 2.8 V by more than
   half a step, and the code with the smaller worst error of the two is kept.
 
@@ -82,4 +82,6 @@ on the circuit of this revision, with the steady bench's setting:
 
 Both chose code 8 and met both accuracy rows at it without a neighbour code, at least 40 mV
 inside the band. Their whole-pump runs are the steady deck at code 8, and their means equal
-the steady figures of the CI run of the README to the last digit printed.
+the steady figures of the CI run of the README to the last digit printed. Their no-load means
+share the steady bench's start, whose operating point has more than one solution (design
+review RC13, solver setting note), so they carry the same doubt as the steady no-load figures.
