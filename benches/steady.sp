@@ -96,9 +96,8 @@ save v(xpump.xdivide.trimb1) v(xpump.xdivide.trimb2) v(xpump.xdivide.trimb3) v(x
 save v(xpump.xprecharge.bypb) v(xpump.xprecharge.gbyp) v(xpump.xprecharge.gk) v(xpump.xprecharge.kd) v(xpump.xprecharge.km) v(xpump.xprecharge.welld) v(xpump.xprecharge.welldb1) v(xpump.xprecharge.welldb3)
 save v(xpump.xprecharge.wellg1) v(xpump.xprecharge.wellg2) v(xpump.xprecharge.wellk) v(xpump.xprecharge.wellku) v(xpump.xprecharge.wellp) v(xpump.xprecharge.wells) v(xpump.xshiftu.tap) v(xpump.xshiftv.tap)
 save v(xpump.xstage1.pan) v(xpump.xstage1.pbn) v(xpump.xstage1.plate_a) v(xpump.xstage1.plate_b) v(xpump.xstage1.wella) v(xpump.xstage1.wellb) v(xpump.xstage2.cn) v(xpump.xstage2.dn)
-save v(xpump.xstage2.ga) v(xpump.xstage2.gb) v(xpump.xstage2.ka) v(xpump.xstage2.kb) v(xpump.xstage2.plate_c) v(xpump.xstage2.plate_d) v(xpump.xstage2.sa) v(xpump.xstage2.sb)
-save v(xpump.xstage2.vc) v(xpump.xstage2.vd) v(xpump.xstage2.wellc) v(xpump.xstage2.welld) v(xpump.xstage2.wellkad) v(xpump.xstage2.wellkaf) v(xpump.xstage2.wellkas) v(xpump.xstage2.wellkbd)
-save v(xpump.xstage2.wellkbf) v(xpump.xstage2.wellkbs) v(xpump.xstage2.wellkga) v(xpump.xstage2.wellkgb) v(xpump.xstage2.wello) v(xpump.xstage2.wellp) v(xpump.xstage2.wellsa) v(xpump.xstage2.wellsb)
+save v(xpump.xstage2.ka) v(xpump.xstage2.kb) v(xpump.xstage2.plate_c) v(xpump.xstage2.plate_d) v(xpump.xstage2.vc) v(xpump.xstage2.vd) v(xpump.xstage2.wellc) v(xpump.xstage2.welld)
+save v(xpump.xstage2.wellkad) v(xpump.xstage2.wellkaf) v(xpump.xstage2.wellkas) v(xpump.xstage2.wellkbd) v(xpump.xstage2.wellkbf) v(xpump.xstage2.wellkbs) v(xpump.xstage2.wello) v(xpump.xstage2.wellp)
 save v(xpump.xstage2.xa) v(xpump.xstage2.xb)
 * END OF SAVED NETS
 run

@@ -31,9 +31,9 @@ xc2b8 vd plate_d cap_cmim w=57.68u l=57.68u
 
 * INPUT SWITCHES
 * On only inside the low-side gap and the low half that follows it, with u or v about
-* 1 V below v2.
-xmia vc u v2 wellc sg13_lv_pmos w=36u l=0.13u ng=18    $ refill to 20 mV within 4 ns of its gate at ff
-xmib vd v v2 welld sg13_lv_pmos w=36u l=0.13u ng=18
+* 1 V below v2. Ron x C2 of about 6 ns refills a node to v2 well inside the gap.
+xmia vc u v2 wellc sg13_lv_pmos w=24u l=0.13u ng=12
+xmib vd v v2 welld sg13_lv_pmos w=24u l=0.13u ng=12
 
 * GATE KEEPERS
 * A switch with its gate at v2 passes the node only while it sits above v2 + |Vtp|, and a
@@ -50,28 +50,13 @@ xkaf ka ka v2 wellkaf sg13_lv_pmos w=0.15u l=1u          $ keeps the middle node
 xkbf kb kb v2 wellkbf sg13_lv_pmos w=0.15u l=1u
 
 * OUTPUT SWITCHES
-* Each transfer is set by the rppd resistor in series, so the charge per transfer varies with
-* the sheet resistance only. A switch alone would pass six times as much at the fast corner as
-* at the slow one.
-xmoa sa vd xa wello sg13_lv_pmos w=4u l=0.13u ng=2
-xmob sb vc xb wellp sg13_lv_pmos w=4u l=0.13u ng=2
-xra xa vout vss rppd w=1u l=10u b=1                      $ 5.3 kOhm, folded, for the 31 ns window at ff
-xrb xb vout vss rppd w=1u l=10u b=1
-
-* GAP BLOCKERS
-* In the gap both nodes sit at v2 under vout, and the output switches would conduct back
-* from vout. A series switch on each node is turned off by a copy of the other input switch's
-* gate, which is high from the fall of its own plate until the other input switch turns on.
-* The copy is held at v2 while that gate is low, so the series switch sees vdd when its
-* node rises. Its high level, about 0.75 V over v2, must stay under 1.35 V less the droop.
-xmsa sa ga vc wellsa sg13_lv_pmos w=8u l=0.13u ng=4
-xmsb sb gb vd wellsb sg13_lv_pmos w=8u l=0.13u ng=4
-xcga ga v cap_cmim w=4.4u l=4.4u                       $ with xlga, a third of the gate swing
-xlga ga v2 cap_cmim w=4.4u l=4.4u
-xcgb gb u cap_cmim w=4.4u l=4.4u
-xlgb gb v2 cap_cmim w=4.4u l=4.4u
-xkga ga v v2 wellkga sg13_lv_pmos w=2u l=0.13u         $ sets ga to v2 long before its node rises
-xkgb gb u v2 wellkgb sg13_lv_pmos w=2u l=0.13u
+* Each transfer is set by the rppd resistor in series, about 4 kOhm with the switch, so the
+* charge per transfer (3 to 4 pC in the window after the gap) varies with the sheet resistance
+* only. A switch alone would pass six times as much at the fast corner as at the slow one.
+xmoa vc vd xa wello sg13_lv_pmos w=4u l=0.13u ng=2
+xmob vd vc xb wellp sg13_lv_pmos w=4u l=0.13u ng=2
+xra xa vout vss rppd w=1u l=6.5u b=1                     $ 3.5 kOhm at 260 Ohm/sq, folded
+xrb xb vout vss rppd w=1u l=6.5u b=1
 
 * BULK SELECTORS
 * Each well also has a diode from each terminal of its device. When both terminals sit equal
@@ -109,30 +94,14 @@ xskbf1 wellkbf kb v2 wellkbf sg13_lv_pmos w=0.3u l=0.13u
 xskbf2 wellkbf v2 kb wellkbf sg13_lv_pmos w=0.3u l=0.13u
 xhkbf1 wellkbf wellkbf v2 wellkbf sg13_lv_pmos w=0.3u l=0.13u
 xhkbf2 wellkbf wellkbf kb wellkbf sg13_lv_pmos w=0.3u l=0.13u
-xso1 wello xa sa wello sg13_lv_pmos w=0.5u l=0.13u
-xso2 wello sa xa wello sg13_lv_pmos w=0.5u l=0.13u
-xho1 wello wello sa wello sg13_lv_pmos w=0.3u l=0.13u
+xso1 wello xa vc wello sg13_lv_pmos w=0.5u l=0.13u
+xso2 wello vc xa wello sg13_lv_pmos w=0.5u l=0.13u
+xho1 wello wello vc wello sg13_lv_pmos w=0.3u l=0.13u
 xho2 wello wello xa wello sg13_lv_pmos w=0.3u l=0.13u
-xsp1 wellp xb sb wellp sg13_lv_pmos w=0.5u l=0.13u
-xsp2 wellp sb xb wellp sg13_lv_pmos w=0.5u l=0.13u
-xhp1 wellp wellp sb wellp sg13_lv_pmos w=0.3u l=0.13u
+xsp1 wellp xb vd wellp sg13_lv_pmos w=0.5u l=0.13u
+xsp2 wellp vd xb wellp sg13_lv_pmos w=0.5u l=0.13u
+xhp1 wellp wellp vd wellp sg13_lv_pmos w=0.3u l=0.13u
 xhp2 wellp wellp xb wellp sg13_lv_pmos w=0.3u l=0.13u
-xssa1 wellsa vc sa wellsa sg13_lv_pmos w=0.5u l=0.13u
-xssa2 wellsa sa vc wellsa sg13_lv_pmos w=0.5u l=0.13u
-xhsa1 wellsa wellsa vc wellsa sg13_lv_pmos w=0.3u l=0.13u
-xhsa2 wellsa wellsa sa wellsa sg13_lv_pmos w=0.3u l=0.13u
-xssb1 wellsb vd sb wellsb sg13_lv_pmos w=0.5u l=0.13u
-xssb2 wellsb sb vd wellsb sg13_lv_pmos w=0.5u l=0.13u
-xhsb1 wellsb wellsb vd wellsb sg13_lv_pmos w=0.3u l=0.13u
-xhsb2 wellsb wellsb sb wellsb sg13_lv_pmos w=0.3u l=0.13u
-xskga1 wellkga v2 ga wellkga sg13_lv_pmos w=0.3u l=0.13u
-xskga2 wellkga ga v2 wellkga sg13_lv_pmos w=0.3u l=0.13u
-xhkga1 wellkga wellkga v2 wellkga sg13_lv_pmos w=0.3u l=0.13u
-xhkga2 wellkga wellkga ga wellkga sg13_lv_pmos w=0.3u l=0.13u
-xskgb1 wellkgb v2 gb wellkgb sg13_lv_pmos w=0.3u l=0.13u
-xskgb2 wellkgb gb v2 wellkgb sg13_lv_pmos w=0.3u l=0.13u
-xhkgb1 wellkgb wellkgb v2 wellkgb sg13_lv_pmos w=0.3u l=0.13u
-xhkgb2 wellkgb wellkgb gb wellkgb sg13_lv_pmos w=0.3u l=0.13u
 
 * OUTPUT RESERVOIR
 * Six 5 pF units, 30 pF.

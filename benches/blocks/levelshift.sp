@@ -14,13 +14,9 @@ vin in_source 0 pulse(0 {2*vdd} 20n 0.5n 0.5n 60.5n 100n)
 rin in_source in 300
 
 * DEVICE UNDER TEST
-* The output drives the gate of one stage 2 input switch and the gate copy of the other
-* side's series switch.
+* The output drives the gate of one stage 2 input switch.
 xdut 0 v2 in out levelshift
-xswitch v2 out v2 v2 sg13_lv_pmos w=36u l=0.13u ng=18
-xcopy copy out cap_cmim w=4.4u l=4.4u
-xcopyl copy v2 cap_cmim w=4.4u l=4.4u
-xclamp copy out v2 v2 sg13_lv_pmos w=2u l=0.13u
+xswitch v2 out v2 v2 sg13_lv_pmos w=24u l=0.13u ng=12
 
 .options method=gear reltol=1e-4
 .tran 0.1n 1.5u

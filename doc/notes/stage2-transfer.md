@@ -6,13 +6,12 @@ drive, and their current differs about six times between the slow, cold and the 
 corner. The fast corner transferred 8 pC per edge, which drooped the delivering node by
 0.2 V and put 1.5 V on the input switch once the node fell.
 
-The transfer now runs through a folded rppd resistor of about 5.3 kOhm in series with a 4 um
-switch and an 8 um gap blocker, so its size follows the sheet resistance (within 10 % over the
-corners) and the headroom between the flying node and vout. The resistor was lengthened from
-6.5 to 10 um for the shorter gap that follows the refill (stage 2 gap note).
+The transfer now runs through a folded rppd resistor of about 3.7 kOhm in series with a 4 um
+switch, so its size follows the sheet resistance (within 10 % over the corners) and the
+headroom between the flying node and vout.
 
 During the gap both flying nodes sit near v2 while vout is 0.35 to 0.6 V higher, so each
 output switch sees that voltage from vout to its gate and conducts backwards weakly. We
 measured the device alone at 0.1 to 20 uA for 0.4 to 0.6 V over the corners. This reverse
 charge goes from vout to v2 and is pumped up again, so it costs efficiency rather than
-output. A series switch on each node now blocks that path through the gap (stage 2 gap note).
+output, and the efficiency row carries it.
