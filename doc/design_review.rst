@@ -1,16 +1,6 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the specification
-and the plan and worked concrete cases through it by reading the plan (DR1 to DR12). A second
-reading of the plan and the specification gave R1 to R5. The first whole-pump circuit was then
-reviewed by reading the waveforms of its wakeup and steady runs (RC1 to RC9), and the plan as
-changed after that circuit was reviewed by reading it again (RV1 to RV6). RC10 to RC12 were
-found later, in the runs of the fast corner, and RC13 in the half-tolerance runs. Each finding
-below names the case that fails, its severity, what the design does about it and the run that
-covers it. Figures come from the runs named in the README results table, all on the extracted
-core, unless a row names another run.
-
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -295,7 +285,8 @@ core, unless a row names another run.
        output switch cut the reverse current by a third and raised the stage 2 stress
        (efficiency at ff note), a slower comparator gave 41.4 % at ff with 140.5 mV of ripple
        (comparator note), and a timer tap that shortened the gap at ff by 2 ns took the ss
-       gap under its budget (efficiency at ff note).
+       gap under its budget (efficiency at ff note). Series switches that block the path
+       broke the ss wake-up (RD5).
      - steady at ff, efficiency_pct; wakeup at ff with a source in each block's supply
    * - RC13
      - The steady bench's operating point has more than one solution: the clockgen's enable
@@ -303,6 +294,105 @@ core, unless a row names another run.
        states, so the first burst and the no-load cycle after it differ (79.6 against
        93.6 mV of no-load ripple at tt).
      - serious
-     - Open, in signoff/pending (steady_noload_convergence): the bench must pin the
-       registers' starting state (solver setting note).
-     - steady at tt at reltol 1e-3 and 5e-4, raw files compared
+     - The steady and pdentry benches pin the closed enable latches (xen1, xen3) and the
+       closed sample latch to the state that bias_en low leaves, with cmp sampled high
+       (solver setting note).
+     - steady at tt at reltol 1e-3 and 5e-4: every figure moved by less than a tenth of its margin
+   * - RD1
+     - At ff the supply at 20 uA is 109.5 uA, so the efficiency is 40.0 %: 12.5 uA flows
+       back from vout through the stage 2 output switches in the gap, the comparator takes
+       6.3 uA and the clockgen 6.8 uA.
+     - serious
+     - Open, in signoff/pending. The comparator's first output inverter is starved, which
+       removes most of its crowbar current (4.04 against 6.62 uA at ff in its pump-like
+       testbench, comparator note). Stage 2 series switches that block the reverse path were
+       run and not kept (RD5), and the compact clockgen is not yet in the pump (RD2).
+     - steady at ff, efficiency_pct: 40.86 %
+   * - RD2
+     - The clockgen has 420 MOS, half the CPU of a whole-pump run, and its rhigh timers give
+       41 ns of gap and 47 runts with ff MOS and wcs resistors.
+     - serious
+     - Open, in signoff/pending (clockgen_compact). A clockgen of 150 MOS with MOS-delay gap
+       timing passes its testbench at the three corners and the four crossings, fast_wcs
+       included, and ran a wakeup at ff in 510 to 802 s against 27 to 30 minutes, but it
+       failed the whole pump at ss and in pdentry (compact clockgen note).
+     - compact clockgen testbench at tt, ss, ff and the crossings; its whole-pump runs
+   * - RD3
+     - The clockgen's internal stack nodes carry 5 fF of estimated wire load, which damps the
+       kick that sets the logic's stress at ff.
+     - serious
+     - Open in the pump's clockgen. The compact clockgen carries 0.3 to 0.5 fF on its stack
+       nodes, and its kicks were worked down to 75 mV at ff in its testbench.
+     - compact clockgen testbench at ff, stress bound
+   * - RD4
+     - The PDK's standard cells break 1.35 V on their own at ff (a clocked flip-flop 1.434 V,
+       a nand2 behind it 1.485 V), so a sequencer built from them fails the stress row.
+     - fatal
+     - Not built yet. The sequencer and the bench of its cells are listed in signoff/pending.
+     - listed in signoff/pending
+   * - RD5
+     - A gap that follows the refill only halves the reverse current, and a shorter gap
+       widens the transfer window, so the ff ripple reaches 156 to 162 mV.
+     - serious
+     - Open. Series switches held off by a copy of the other input switch's gate cut the
+       reverse charge by about 80 % in the stage 2 testbench at the present gap, but at the
+       ss handover their middle node followed vout while the flying node had fallen deep,
+       1.699 V on an output switch (stage 2 gap note).
+     - wakeup at ss in the CI run of the series-switch revision; stage 2 testbench at the
+       crossings
+   * - RD6
+     - A comparator cut to 2 uA at ff would raise the ff ripple to about 174 mV.
+     - serious
+     - The comparator takes 4.04 uA at ff in a testbench that loads and drives it as the pump
+       does, against 3.5 uA, with its ff delay at 15.7 and 17.3 ns against 17.3 and 16.2 ns
+       before. Its bias takes 1.5 us to settle at ss against 0.43 us before (comparator note).
+     - comparator testbench; steady at ff, ripple_20ua_mv: 111.3 mV
+   * - RD7
+     - The CPU sum leaves out the sequencer, the fault reruns and the neighbour codes of the
+       trim search, about 72 to 83 minutes of CI.
+     - serious
+     - Open, in signoff/pending (ci_time, trim_in_ci). The rate waits on the compact
+       clockgen (RD2).
+     - CI wall time in the README: 2136 s
+   * - RD8
+     - 80 mV of droop, an input switch on level of up to 1.35 V and logic nodes 50 mV past
+       each rail all pass the budgets and still break 1.35 V at ff.
+     - serious
+     - Open: the design does not yet sign at 1.33 V at ff (stress in steady and wakeup at ff
+       in the README results).
+     - census of steady, wakeup and pdentry at ff
+   * - RD9
+     - The 2 ns step bound is unproven, since half the reltol moved the tt no-load ripple by
+       14 mV when the steady start had two solutions.
+     - serious
+     - The steady and pdentry benches pin the clockgen's closed enable and sample latches
+       (RC13). The step bound stays at 0.2 ns.
+     - steady at tt at reltol 1e-3 and 5e-4 (solver setting note): every figure moved by less than a tenth of its margin
+   * - RD10
+     - The wakeup runs took 27 to 30 minutes against a 40 minute time-out, and in a CI run
+       sharing the machine with four more jobs they passed it and CI failed.
+     - serious
+     - Each whole-pump bench's time-out is at least twice its time in the last full CI run:
+       steady 90, wakeup 70 and pdentry 60 minutes.
+     - CI run of the README
+   * - RD11
+     - At a hold entry at ff an input switch saw 1.355 V, since its node fell while the level
+       shift still held its gate at the node's earlier high level.
+     - serious
+     - Open in the pump's clockgen. The compact clockgen brings the booster input down one
+       delay after its plate at a hold entry, as at any edge.
+     - steady and wakeup at ff, stress_v: 1.355 V in both
+   * - RD12
+     - ngspice warns that the body of every rppd and rhigh in stage 2, the level shifts and
+       the divider top exceeds the resistor model's vmax against its substrate terminal.
+     - minor
+     - The warnings are listed with the body voltages (resistor warnings note). The datasheet,
+       not yet written, must state them against the PDK's rating.
+     - wakeup run log at ff
+
+DR1 to DR12 come from reviewers who had only the specification and the plan and worked
+concrete cases through it by reading the plan, R1 to R5 from a second reading of both, RC1 to
+RC9 from the waveforms of the first whole-pump circuit, RV1 to RV6 from a reading of the changed
+plan, RC10 to RC13 from later runs, and RD1 to RD12 from the drawn core's CI run, its notes and
+a reading of the plan changed after it. Figures come from the runs named in the README results
+table, all on the extracted core, unless a row names another run.

@@ -66,12 +66,16 @@ Each block is one subcircuit in `cells/`, and `cells/pump.sp` joins them.
 | levelshift | vss v2 in out | coupling capacitor, rhigh divider from v2 for the on level, NMOS from the divider tap |
 | precharge | vdd vss v2 vout pre gpre byp | pre-charge PMOS gated by a booster, static keeper, bypass diode, 40 um bypass switch with its own gate bootstrap |
 | clockgen | vdd vss clk run byp bias_en cmp p pb q qb bl br bsw | double-edge cmp sampling, phase and hold registers, gap and delay timers, park of stage 2, bypass switch command |
-| comparator | vdd vss inp inn bias_en out | NMOS-input two-stage comparator with steered-current hysteresis, rhigh bias |
+| comparator | vdd vss inp inn bias_en out | NMOS-input two-stage comparator with steered-current hysteresis, rhigh bias, starved first output inverter |
 | divider | vdd vss vout trim0 trim1 trim2 trim3 fb | rhigh string, 16 taps, pass-gate tree, matched capacitors |
 
 stage 1, stage 2, the booster and the level shift are drawn (`layout/core.py`), and the
 whole-pump benches simulate them from their extracted netlists (capacitance), with the other
 blocks as schematics with estimated wire and well loads.
+
+`cells/clockgen_compact.sp` is a clockgen of 150 devices with run and park pins for the
+sequencer. It passes its own testbench (`benches/blocks/clockgen_compact.sp`) but not yet the
+whole pump, so the pump does not use it (compact clockgen note).
 
 Stage 2 runs with a low-side gap. A falling plate drops its node, the input switch refills
 it to v2 in the gap of about 27 ns, and only then does the other plate rise, so the
@@ -84,60 +88,58 @@ burst restarts.
 ## Results
 
 Every figure below comes from one `signoff run signoff/tekstak.toml`, run by `.ci/run` on a
-clean clone with an empty HOME on 2026-12-25 (2842 s of wall time on 8 cores, exit 0, SIGNOFF
+clean clone with an empty HOME on 2026-12-25 (2136 s of wall time on 8 cores, exit 0, SIGNOFF
 OPEN for the pump with every failure on the pending list and SIGNOFF PASS for the drawn
-blocks; two trim runs outside CI shared the machine for its last 20 minutes). The whole-pump
-benches take stage 1, stage 2, the boosters and the level shifts from their extracted layouts
-(capacitance only) and the pre-charge, clockgen, comparator and divider from their schematics;
-every figure is one continuous run from a physical start with gear at reltol 1e-3 and trtol 1
-(solver setting note). Steady runs 15 us with its step to 20 uA at 12 us. Steady and pdentry
-open their stress and junction windows at 1 us, wakeup at 50 ns. Unmet rows stand in
-`signoff/pending` with their reasons.
+blocks). For its first 11 minutes the machine also ran three steady runs and one more steady
+run outside that CI run. The whole-pump benches take stage 1, stage 2, the boosters and the
+level shifts from their extracted layouts (capacitance only) and the pre-charge, clockgen,
+comparator and divider from their schematics; every figure is one continuous run from a
+physical start with gear at reltol 1e-3 and trtol 1 (solver setting note). Steady runs 15 us
+with its step to 20 uA at 12 us. Steady and pdentry open their stress and junction windows at
+1 us, wakeup at 50 ns. Unmet rows stand in `signoff/pending` with their reasons.
 
 | row | bench | limit | tt | slow | fast | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| output at 20 uA, code 8 | steady | 2.66 to 2.94 V | 2.806 | 2.801 | 2.803 | extracted core | met |
-| output at no load, code 8 | steady | (reported) | 2.813 | 2.813 | 2.815 | extracted core | reported |
-| ripple at 20 uA | steady | 150 mV | 95.0 | 71.3 | 111.6 | extracted core | met |
-| ripple at no load | steady | 150 mV | 79.6 | 69.4 | 110.4 | extracted core | met |
-| efficiency at 20 uA | steady | at least 45 % | 45.2 | 46.6 | 40.0 | extracted core | unmet at fast |
-| no-load supply current | steady | 30 uA | 9.05 | 5.99 | 16.15 | extracted core | met (row at tt) |
-| stress, steady | steady | 1.35 V | 1.289 | 1.225 | 1.355 | extracted core | unmet at fast |
+| output at 20 uA, code 8 | steady | 2.66 to 2.94 V | 2.807 | 2.801 | 2.804 | extracted core | met |
+| output at no load, code 8 | steady | (reported) | 2.813 | 2.814 | 2.815 | extracted core | reported |
+| ripple at 20 uA | steady | 150 mV | 94.4 | 69.1 | 111.3 | extracted core | met |
+| ripple at no load | steady | 150 mV | 80.0 | 69.3 | 109.6 | extracted core | met |
+| efficiency at 20 uA | steady | at least 45 % | 45.34 | 46.36 | 40.86 | extracted core | unmet at fast |
+| no-load supply current | steady | 30 uA | 8.75 | 6.07 | 14.70 | extracted core | met (row at tt) |
+| stress, steady | steady | 1.35 V | 1.289 | 1.226 | 1.355 | extracted core | unmet at fast |
 | forward bias, steady | steady | 2 ns | 0.00 | 0.00 | 0.00 | extracted core | met |
-| wake-up to 97 % at 20 uA | wakeup | 4 us | 1.87 | 2.32 | 1.57 | extracted core | met |
-| output at the end of wake-up | wakeup | (reported) | 2.806 | 2.801 | 2.804 | extracted core | reported |
-| stress, wake-up | wakeup | 1.35 V | 1.289 | 1.235 | 1.355 | extracted core | unmet at fast |
+| wake-up to 97 % at 20 uA | wakeup | 4 us | 1.87 | 2.31 | 1.57 | extracted core | met |
+| output at the end of wake-up | wakeup | (reported) | 2.808 | 2.799 | 2.804 | extracted core | reported |
+| stress, wake-up | wakeup | 1.35 V | 1.289 | 1.258 | 1.355 | extracted core | unmet at fast |
 | forward bias, wake-up | wakeup | 2 ns | 0.87 | 0.40 | 0.09 | extracted core | met |
-| stress, power-down entry | pdentry | 1.35 V (own row) | 1.286 | 1.231 | 1.345 | extracted core | met |
+| stress, power-down entry | pdentry | 1.35 V (own row) | 1.286 | 1.230 | 1.345 | extracted core | met |
 | forward bias, power-down entry | pdentry | 2 ns (own row) | 0.14 | 0.88 | 0.06 | extracted core | met |
-| power-down current | powerdown | 1 uA |  |  | 0.730 | extracted core | met |
+| power-down current | powerdown | 1 uA |  |  | 0.728 | extracted core | met |
 | accuracy after trim | trim | 2.744 to 2.856 V | | | | | not run in CI (trim runs note) |
 | model, sequencer, flow | | | | | | | not built |
 
-The margins on the met binding rows are 134 mV of output at code 8, 0.17 % of efficiency at
-tt, 61 mV of stress at tt and 115 mV at ss, 38 mV of ripple at fast, 1.68 us of wake-up at
+The margins on the met binding rows are 136 mV of output at code 8, 0.34 % of efficiency at
+tt, 61 mV of stress at tt and 92 mV at ss, 39 mV of ripple at fast, 1.69 us of wake-up at
 ss, 1.1 ns of forward bias and 0.27 uA of power-down current; pdentry's own stress row is met
 at ff by 5 mV. The stretch rows are printed and gate nothing: ripple of 75 mV is met at ss at
 both loads and missed at tt and ff, and 65 % efficiency at tt is missed. pdentry (entry,
-re-enable and a second entry) has two rows of the project's own. Against the CI run of the
-revision before, with a 20 um stage 1 refill NMOS and a 22 us steady deck, the tt efficiency
-fell from 45.6 to 45.2 % and the ff efficiency from 40.5 to 40.0 %, the worst ff stress moved
-from the stage 1 refill NMOS (1.372 V) to the stage 2 hold entry (1.355 V), and pdentry came
-inside its row at ff (stage 1 refill note). The efficiency margin at tt is small; a slower
-comparator that would have widened it raised the ff ripple to 140.5 mV (comparator note).
-At half the reltol, at tt, the no-load ripple and mean and the efficiency at 20 uA moved by
-more than a tenth of their margins (79.6 to 93.6 mV, 6.3 mV and 0.023 %), while every row stayed
-met. The two runs started from different operating points, with the clockgen's enable and
-sample registers in opposite states, so the first burst and the no-load cycle after it differ
-(steady_noload_convergence in signoff/pending, solver setting note).
+re-enable and a second entry) has two rows of the project's own.
+
+Against the CI run of the revision before, the comparator's first output inverter is now
+starved (comparator note). The efficiency rose from 45.17 to 45.34 % at tt and from 40.0 to
+40.86 % at ff, the no-load current at ff fell from 16.15 to 14.70 uA, and the ss wake-up
+stress moved from a booster (1.235 V) to the comparator's hysteresis switch (1.258 V at
+1.558 us). The steady and pdentry benches now pin the clockgen's closed latches at their start,
+and at half the reltol every steady figure at tt moved by less than a tenth of its margin
+(solver setting note).
 
 The accuracy rows need the trim search, which runs outside CI (trim_in_ci in signoff/pending).
-At tt and in its eight mismatch samples (one `signoff sim benches/trim.toml trim --corner tt
---samples 8` on this circuit) every run met both rows after trim: 2.797 to 2.818 V at no load
-and 2.792 to 2.810 V at 20 uA, with codes 7 to 9; before trim the 20 uA mean spread with a
-sigma of 13.5 mV. ss and ff, one `signoff sim benches/trim.toml trim --corner C` each on this
-circuit, chose code 8 and gave 2.813 and 2.815 V at no load and 2.801 and 2.803 V at 20 uA
-(trim runs note).
+On the revision before the comparator change, at tt and in its eight mismatch samples (one
+`signoff sim benches/trim.toml trim --corner tt --samples 8`) every run met both rows after
+trim: 2.797 to 2.818 V at no load and 2.792 to 2.810 V at 20 uA, with codes 7 to 9; before trim
+the 20 uA mean spread with a sigma of 13.5 mV. ss and ff, one `signoff sim benches/trim.toml
+trim --corner C` each, chose code 8 and gave 2.813 and 2.815 V at no load and 2.801 and
+2.803 V at 20 uA (trim runs note). The search has not been run on this revision.
 
 Against the schematic (`signoff sim signoff/tekstak.toml steady --corner C --schematic`, one
 run at each corner outside CI, on the revision before the clockgen gap switch was moved, with
@@ -153,10 +155,12 @@ a booster (xnu1, drain-source, 19.2 to 19.4 us), 7 % at tt and 3 % at ff; its wa
 been read. The schematic run at ss stopped at its operating point ('timestep too small') and
 gave no figures.
 
-The steady runs took 41.5 to 43.1 minutes of wall time each in this CI run, one thread each
-with up to eight runs on the 8 cores, about 170 s per simulated microsecond, and they set the
-CI wall time of 2842 s against the architecture's aim of 30 minutes (ci_time in
-signoff/pending).
+In this CI run, with one thread a run and up to twelve runs on the 8 cores, steady took 30.2
+to 32.0 minutes of wall time at each corner, wakeup 20.5 to 21.8 and pdentry 14.5 to 18.7, and
+they set the CI wall time of 2136 s against the architecture's aim of 30 minutes (ci_time in
+signoff/pending). A compact clockgen
+of 150 devices, which ran a wakeup at ff in 510 to 802 s against 27 to 30 minutes, is built but
+not yet in the pump (compact clockgen note).
 
 ## Use
 

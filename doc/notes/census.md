@@ -3,9 +3,11 @@
 Every device above 1.25 V between two of its terminals, and every junction forward beyond 0.4 V
 for more than 1 ns, in the whole-pump benches on the extracted core. Each whole-pump bench
 writes the list to census.txt in its run folder (`python3 benches/measure.py census --netlist
-run.sp --from T`, in the post step of signoff/tekstak.toml). The tables below come from the CI
-run of the README results, at reltol 1e-3 and trtol 1, on the 15 us steady deck. Steady and
-pdentry open their window at 1 us, wakeup at 50 ns.
+run.sp --from T`, in the post step of signoff/tekstak.toml). The counts and the ss section come
+from the CI run of the README results, at reltol 1e-3 and trtol 1, on the 15 us steady deck.
+The tt and ff tables come from the CI run before it, whose circuit differed only in the
+comparator. In the later run the worst figure of each bench at tt and ff is within 1 mV of the
+earlier one, but the entries were not compared one by one. Steady and pdentry open their window at 1 us, wakeup at 50 ns.
 
 The extracted netlists number the fingers of a device apart, so one schematic device appears
 under several names. The device named here is the schematic device whose terminals the
@@ -16,9 +18,9 @@ means that only the census line is known.
 
 | bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| wakeup | 181 | 0 | 2045 |
-| steady | 81 | 0 | 1804 |
-| pdentry | 68 | 0 | 2020 |
+| wakeup | 187 | 1 | 2048 |
+| steady | 81 | 0 | 1806 |
+| pdentry | 67 | 0 | 2023 |
 
 No junction is forward beyond 0.4 V for more than 1 ns in any bench at any corner. The
 longest intervals are 0.88 ns on the pre-charge well diode xdb3 at 4.68 us (pdentry, ss) and
@@ -44,13 +46,15 @@ enters the list once its supply is up; that is most of the ff count.
 
 ## Stress at ss
 
-None in any bench. The worst figures are 1.235 V (wakeup), 1.225 V (steady) and 1.231 V
-(pdentry), each on a booster.
+One entry, in wakeup: the comparator's hysteresis switch xhyst_2 at 1.258 V gate-drain at
+1.558 us, while its bias is still settling after bias_en rose at 0.5 us (the bias takes 1.5 us
+at ss, comparator note); not read further. The worst figures elsewhere are 1.226 V (steady)
+and 1.230 V (pdentry), each on a booster.
 
 ## Stress at ff
 
-The entries above 1.30 V, 40 mV over the supply: 126 in wakeup, 67 in steady and 140 in
-pdentry, of which 32, 31 and 45 are in the clockgen.
+The entries above 1.30 V, 40 mV over the supply: 131 in wakeup, 69 in steady and 140 in
+pdentry, of which 32, 31 and 43 are in the clockgen.
 
 | bench | volts | pair | device | time | mechanism |
 | --- | --- | --- | --- | --- | --- |

@@ -137,10 +137,27 @@ node 48 mV below vss), and 1.260 V while running. Every comparator net stays bet
 Every run completed, and cmp followed fb in every copy. The fast_wcs crossing is the slowest at
 23.7 ns, since worst-case rhigh lowers the bias with fast transistors.
 
+## In the pump
+
+From the CI run of the README (extracted core), against the CI run of the revision before:
+
+| figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| efficiency at 20 uA | 45.34 % (45.17) | 46.36 % (46.6) | 40.86 % (40.0) |
+| ripple at 20 uA | 94.4 mV (95.0) | 69.1 mV (71.3) | 111.3 mV (111.6) |
+| no-load supply current | 8.75 uA (9.05) | 6.07 uA (5.99) | 14.70 uA (16.15) |
+| wake-up | 1.87 us (1.87) | 2.31 us (2.32) | 1.57 us (1.57) |
+
+The bias now settles more slowly. In a deck of its own with bias_en stepped at ss (comparator
+alone, fb 10 mV under vref), nbias reached 90 % of its final level 1.52 us after the step,
+against 0.43 us for the cell before. In the ss wakeup run the comparator's hysteresis switch
+xhyst_2 saw 1.258 V gate-drain at 1.558 us, 1.06 us after bias_en rose, the only entry of that
+run above 1.25 V (census note).
+
 ## Not run
 
-- No whole-pump run has been made with this cell, so its ripple, efficiency and stress inside
-  the pump are not known. The steady run at ff above was made on the old cell only.
+- The supply current of the comparator inside the pump was not measured again with a source in
+  its supply; the 4.04 uA above is from the pump-like testbench.
 - The pump-like copies are open loop. Their vout waveforms are fixed, so a faster or slower
   decision does not change the burst as it would in the pump.
 - The old cell was not run in the no-load copies at tt and ss.

@@ -27,13 +27,16 @@ Against the rows of the drawn blocks (signoff/core.toml) and the checks the test
 | clockgen | booster input delay | | 10.3 to 11.6 ns | 9.6 to 10.8 ns | 9.0 to 10.1 ns | 15.0 to 16.8 ns |
 | clockgen | runts, hold violations | none | 0, 0 | 0, 0 | 0, 0 | **47, 9** |
 | clockgen | worst net stress | 1.35 V | 1.225 | 1.223 | 1.241 | 1.345 |
-| comparator | hysteresis | | 4.65 mV | 5.31 mV | 4.58 mV | 5.34 mV |
+| comparator | hysteresis | | 4.52 mV | 4.89 mV | 4.44 mV | 4.98 mV |
+| comparator | delay at 20 mV, fall and rise | | 19.9, 19.5 ns | 16.3, 17.5 ns | 16.9, 16.6 ns | 20.4, 23.7 ns |
 | comparator | output in power-down | vdd | 1.14 | 1.14 | 1.14 | 1.26 |
 | divider | worst fb error after a 50 mV step | | -6.8 % | -6.2 % | -8.5 % | +5.4 % |
 
 The stage 1 row is from `python3 benches/crossings.py benches/blocks/stage1.sp`, run again
 after its refill NMOS was widened to 40 um (stage 1 refill note); with 20 um it gave 2.227,
-2.222, 2.224 and 2.466 V. The other rows were not run again.
+2.222, 2.224 and 2.466 V. The comparator rows were run again on the present cell (comparator
+note). A stage 2 with series switches, which was not kept (stage 2 gap note), gave 3.006, 2.926,
+3.017 and 3.215 V. The other rows were not run again.
 
 Two crossings fail, and both stand in the pending list.
 

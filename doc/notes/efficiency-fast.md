@@ -45,6 +45,22 @@ was not kept. The reverse current scales with the length of the gap, which the t
 about 26 ns at every corner, and with the threshold of the output switch. Neither a shorter
 gap at ff nor an output switch that is held off through the gap had been tried at that point.
 
+## Series switches and a compact clockgen
+
+- Stage 2 with a series switch on each flying node, held off through the gap by a copy of the
+  other input switch's gate (stage 2 gap note), gave 40.35 % at ff in a CI run, against an
+  estimate of about 46 % from the stage 2 testbench, and it broke the ss wake-up (1.699 V on
+  an output switch at the handover). Not kept.
+- The compact clockgen of 150 devices gave 46.30 % at ff with a 4.3 ns gap and 44.52 % with
+  a 7 ns gap, and 49.64 % at tt (compact clockgen note), but it is not yet in the pump.
+
+## A starved comparator output
+
+The comparator's first output inverter is now starved from its bias, and its bias resistor is
+300 um. In its testbench, loaded and driven as in the pump, it takes 4.04 uA at ff against
+6.62 uA before (comparator note). In the CI run of the README the efficiency at ff is
+40.86 % against 40.0 %, and at tt 45.34 % against 45.17 %.
+
 ## A slower comparator
 
 A comparator bias resistor of 300 um in place of 150 um gave 41.4 % at ff and 47.0 % at tt,

@@ -99,6 +99,29 @@ registers are left free, not from the integration. Both settings meet every row 
 but these figures stay on the pending list (steady_noload_convergence) until the bench pins
 the registers' starting state and the half-tolerance run is made again.
 
+## Half the tolerance, pinned start
+
+The steady and pdentry benches now pin the clockgen's closed enable latches (xen1, xen3) and
+its closed sample latch to the state that bias_en low leaves, with cmp sampled high. The steady
+bench at tt was run at reltol 5e-4 with `signoff sim signoff/tekstak.toml steady --corner tt`
+and only the reltol of the deck changed, against the CI run of the README (reltol 1e-3), on
+the same revision:
+
+| figure | reltol 1e-3 | reltol 5e-4 | moved | tenth of margin |
+| --- | --- | --- | --- | --- |
+| vout_20ua_v | 2.80743 | 2.80744 | 0.01 mV | 4.9 mV (accuracy) |
+| ripple_20ua_mv | 94.377 | 94.390 | 0.013 mV | 5.6 mV |
+| efficiency_pct | 45.3409 | 45.3450 | 0.004 % | 0.034 % |
+| vout_0ua_v | 2.81320 | 2.81318 | 0.02 mV | 4.3 mV (accuracy) |
+| ripple_0ua_mv | 79.993 | 79.989 | 0.004 mV | 7.0 mV |
+| idd_0ua_ua | 8.748 | 8.752 | 0.004 uA | 2.1 uA |
+| stress_v | 1.28880 | 1.28822 | 0.6 mV | 6.1 mV |
+
+Every figure now stays inside a tenth of its margin, the no-load ripple and mean included,
+which moved by 14 mV and 6.3 mV while the latches were free. The run at 5e-4 took 1857 s of
+wall time beside a CI run. wakeup and pdentry were not run again at half the tolerance on this
+revision; pdentry shares the pinned start.
+
 ## Rate
 
 At trtol 1 the whole pump on the extracted core ran at about 125 s of CPU per simulated

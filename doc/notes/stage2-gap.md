@@ -1,39 +1,57 @@
 # Stage 2 gap and reverse current
 
-Stage 2 now blocks the reverse path from vout through its output switches during the low-side
-gap. Each flying node reaches its output switch through a series PMOS (xmsa, xmsb, 8/0.13 um),
-and the gate of that series switch (ga, gb) is a capacitive copy of the other input switch's
-gate. The copy is high, about 0.75 V over v2, from the fall of its own plate until the other
-input switch turns on, and it is clamped to v2 by a PMOS gated by that same input switch gate
-while that gate is low. The series switch is therefore off through the gap after its own plate
-falls and through the first booster delay of the gap after the other plate falls, and it is
-on, with vdd across its gate, when its node rises. In a hold both input switch gates are high,
-so the series switches are off as well as the output switches.
+Stage 2 keeps its output switches straight on the flying nodes, and 12.5 uA flows back from
+vout through them in the gap at ff (efficiency at ff note). We tried to block that path with a
+series PMOS on each flying node (xmsa, xmsb, 8/0.13 um), whose gate (ga, gb) is a capacitive
+copy of the other input switch's gate, with 36/0.13 um input switches and 10 um transfer
+resistors. It passed the block testbenches, the crossings and the drawn core's sign-off, but
+failed the wakeup at the slow corner in the whole pump, so it was not kept.
 
-With the blocker the sizes are:
+The gate copy sits about 0.75 V over v2 from the fall of its own plate until the other input
+switch turns on, and it is clamped to v2 by a PMOS gated by that input switch's gate while
+that gate is low. The series switch is off through the gap after its own plate falls. While it
+is off, the node between it and the output switch follows vout, not the flying node. In
+regulation the flying node then sits 0.4 to 0.5 V plus its droop under vout, but at the
+handover of a wake-up at ss the first transfers are large, the node that has delivered falls
+deep under v2, and the output switch saw vout against it: 1.699 V gate-source on xmoa at
+1.906 us, with a stage 2 junction forward for 7.3 ns from 1.882 us. A fix needs the node
+between the switches held within vdd of its flying node while the series switch is off; it has
+not been tried.
 
-| device | before | now | reason |
+## Whole pump
+
+One CI run (`bash .ci/run` on a clean clone) of the revision with the series switches, on the
+extracted core, beside the present comparator:
+
+| figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| input switches xmia, xmib | 24/0.13 um | 36/0.13 um | refill 2.5 ns faster at ff for 0.03 pC more gate charge a period |
-| transfer resistors xra, xrb | rppd 1 x 6.5 um, folded | 1 x 10 um, folded (about 5.3 kOhm) | about the same charge per transfer at ff in the 31 ns window of a 19 ns gap |
-| series switches xmsa, xmsb | none | 8/0.13 um | a small fraction of the resistor's drop |
-| gate copy xcga/xlga, xcgb/xlgb | none | two 4.4 x 4.4 um cap_cmim each | about a third of the input switch gate swing |
-| clamps xkga, xkgb | none | 2/0.13 um | ga returns to v2 within the gap, long before its node rises |
+| wake-up (us) | 2.160 | 2.913 | 1.709 |
+| stress, wakeup (V) | 1.286 | **1.699** | 1.345 |
+| forward bias, wakeup (ns) | 1.455 | **7.276** | 0.093 |
+| stress, pdentry (V) | 1.286 | 1.269 | not run |
+| output at 20 uA (V) | 2.802 | 2.799 | 2.806 |
+| ripple at 20 uA and at no load (mV) | 72.1, 66.6 | 56.4, 50.2 | 100.0, 80.3 |
+| efficiency at 20 uA (%) | 47.06 | 46.19 | 40.35 |
+| no-load current (uA) | 8.23 | 6.04 | 14.07 |
+| stress, steady (V) | 1.286 | 1.226 | 1.345 |
 
-The gap that we propose for the clockgen, measured from the fall of one plate to the rise of the
-other, is 21 ns at ss, 20 ns at tt and 19 ns at ff. Each is 20 % or more above the refill time of
-its corner at the handover of a wake-up, where vout sits at v2 and each transfer is largest.
-In regulation the refill is 2 to 4 ns shorter. The refill time is mostly booster delay: the
-input switch turns on 10.7 to 10.8 ns after its plate falls at every corner (the delay of the
-block testbench and of today's clockgen), and the switch itself then needs 1 to 5 ns. The node
-droops most at ff, where the transfer is largest, so the ff refill is not shorter than the ss
-one, and a gap that follows the refill comes out nearly flat over the corners. A shorter gap
-needs a shorter booster delay first. The delay cannot go below the fall of the node, and at
-3 ns the input switch saw 1.304 V at ff.
+The efficiency at ff rose only from 40.0 to 40.35 %, far less than the 12.5 uA of reverse
+current that the testbench estimate expected to remove. Where the rest went was not read from
+the waveforms; the wider input switches add gate charge in the level shifts, and the estimate
+took v2 from a stiff source. The wake-up is slower at every corner than without the series
+switches (1.87, 2.32 and 1.57 us in the CI run of the README), since the longer transfer
+resistor passes less charge at each handover transfer.
 
-The block testbench (`benches/blocks/stage2.sp`) keeps its 28 ns gap at every corner. The deck
-cannot tell the process corner from its parameters, and a gap keyed to the supply would give ss
-timing to the ff crossing at 1.14 V.
+## Block-level design
+
+The figures below are from the block testbenches, before the whole-pump run. In them the
+blocker is the series switch and the proposed cell is the stage 2 with it. The gap proposed
+for the clockgen, measured from the fall of one plate to the rise of the other, was 21 ns at ss,
+20 ns at tt and 19 ns at ff, each 20 % or more above the refill time of its corner at the
+handover of a wake-up. The refill time is mostly booster delay: the input switch turns on 10.7
+to 10.8 ns after its plate falls at every corner, and the switch itself then needs 1 to 5 ns.
+The node droops most at ff, where the transfer is largest, so the ff refill is not shorter than
+the ss one, and a gap that follows the refill comes out nearly flat over the corners.
 
 ## What was tried
 
@@ -169,7 +187,7 @@ the flying nodes, 1.28 V from a flying node to its series switch gate, 1.26 V fr
 node to that gate, and 1.20 V on the input switches. These are node differences, not a census
 of every device, which the whole-pump runs give.
 
-## Signoff
+## Drawn core
 
 `signoff run signoff/core.toml -j 2` on the drawn core with this cell gave SIGNOFF PASS: DRC,
 LVS and extraction of all four blocks and every block row met. The stage 2 block testbench,
