@@ -353,7 +353,7 @@ Design review
      - serious
      - Open, in signoff/pending (ci_time, trim_in_ci). The rate waits on the compact
        clockgen (RD2).
-     - CI wall time in the README: 2136 s
+     - CI wall time in the README: 1899 s
    * - RD8
      - 80 mV of droop, an input switch on level of up to 1.35 V and logic nodes 50 mV past
        each rail all pass the budgets and still break 1.35 V at ff.

@@ -88,10 +88,10 @@ burst restarts.
 ## Results
 
 Every figure below comes from one `signoff run signoff/tekstak.toml`, run by `.ci/run` on a
-clean clone with an empty HOME on 2026-12-25 (2136 s of wall time on 8 cores, exit 0, SIGNOFF
-OPEN for the pump with every failure on the pending list and SIGNOFF PASS for the drawn
-blocks). For its first 11 minutes the machine also ran three steady runs and one more steady
-run outside that CI run. The whole-pump benches take stage 1, stage 2, the boosters and the
+clean clone with an empty HOME on 2026-12-25 (1899 s of wall time on 8 cores with nothing else
+running, exit 0, SIGNOFF OPEN for the pump with every failure on the pending list and SIGNOFF
+PASS for the drawn blocks). An earlier CI run of the same circuit gave the same figures to the
+last digit printed. The whole-pump benches take stage 1, stage 2, the boosters and the
 level shifts from their extracted layouts (capacitance only) and the pre-charge, clockgen,
 comparator and divider from their schematics; every figure is one continuous run from a
 physical start with gear at reltol 1e-3 and trtol 1 (solver setting note). Steady runs 15 us
@@ -155,9 +155,9 @@ a booster (xnu1, drain-source, 19.2 to 19.4 us), 7 % at tt and 3 % at ff; its wa
 been read. The schematic run at ss stopped at its operating point ('timestep too small') and
 gave no figures.
 
-In this CI run, with one thread a run and up to twelve runs on the 8 cores, steady took 30.2
-to 32.0 minutes of wall time at each corner, wakeup 20.5 to 21.8 and pdentry 14.5 to 18.7, and
-they set the CI wall time of 2136 s against the architecture's aim of 30 minutes (ci_time in
+In this CI run, with one thread a run and up to eight runs on the 8 cores, steady took 26.5
+to 28.2 minutes of wall time at each corner, wakeup 17.4 to 18.4 and pdentry 13.8 to 15.0, and
+they set the CI wall time of 1899 s against the architecture's aim of 30 minutes (ci_time in
 signoff/pending). A compact clockgen
 of 150 devices, which ran a wakeup at ff in 510 to 802 s against 27 to 30 minutes, is built but
 not yet in the pump (compact clockgen note).

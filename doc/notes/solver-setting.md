@@ -105,7 +105,7 @@ The steady and pdentry benches now pin the clockgen's closed enable latches (xen
 its closed sample latch to the state that bias_en low leaves, with cmp sampled high. The steady
 bench at tt was run at reltol 5e-4 with `signoff sim signoff/tekstak.toml steady --corner tt`
 and only the reltol of the deck changed, against the CI run of the README (reltol 1e-3), on
-the same revision:
+the same circuit:
 
 | figure | reltol 1e-3 | reltol 5e-4 | moved | tenth of margin |
 | --- | --- | --- | --- | --- |
