@@ -24,10 +24,8 @@ xpump vdd 0 vout clk vref trim0 trim1 trim2 trim3 pre run byp bias_en cmp pump
 
 * LOAD
 * None until the load step at 12 us, then 20 uA. The no-load window runs from the end of the
-* first burst, under 1 us from release, to the end of the second. At tt that cycle ended at
-* 7.3 us in the CI run and at 9.1 us from the other operating point of the half-tolerance run
-* (solver setting note); ss and ff closed it before the step too. The ammeter carries the load
-* current into the raw file.
+* first burst, under 1 us from release, to the end of the second, which must come before the
+* step at every corner. The ammeter carries the load current into the raw file.
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 vload vout loadn 0
 iload loadn 0 pwl(0 0 12u 0 12.01u 20u)
