@@ -118,7 +118,7 @@ with its step to 20 uA at 12 us. Steady and pdentry open their stress and juncti
 | accuracy after trim | trim | 2.744 to 2.856 V | | | | | not run in CI (trim runs note) |
 | model, sequencer, flow | | | | | | | not built |
 
-The margins on the met binding rows are 136 mV of output at code 8, 0.34 % of efficiency at
+The margins on the met binding rows are 133 mV of output at code 8, 0.34 % of efficiency at
 tt, 61 mV of stress at tt and 92 mV at ss, 39 mV of ripple at fast, 1.69 us of wake-up at
 ss, 1.1 ns of forward bias and 0.27 uA of power-down current; pdentry's own stress row is met
 at ff by 5 mV. The stretch rows are printed and gate nothing: ripple of 75 mV is met at ss at
