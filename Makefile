@@ -2,7 +2,7 @@ CONFIG := signoff/tekstak.toml
 CORE := signoff/core.toml
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: main test unit signoff bench trim crossings gds extract rules picture clean
+.PHONY: main test unit signoff bench trim crossings hotlow gds extract rules picture clean
 
 # Whole pump at the typical corner
 main: gds
@@ -32,6 +32,12 @@ trim: gds
 # Every block bench at the crossings of the ranges, outside CI; results in doc/notes/crossings.md
 crossings: extract
 	python3 benches/crossings.py
+
+# Efficiency and supply current by block at 1.14 V and 85 C, outside CI; results in
+# doc/notes/hot-low-supply.md
+HOTLOW := tt_hot_low,slow_hot_low,fast_hot_low
+hotlow: gds
+	signoff sim benches/hotlow.toml supply --corner $(HOTLOW) -j 3 --out build/hotlow
 
 # Drawn blocks of the pump core, from their netlists in cells/
 gds:

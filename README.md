@@ -187,7 +187,10 @@ change of the schematics, `python3 benches/savenets.py` rewrites the block of sa
 whole-pump decks (a test fails while a block is out of date). Items
 that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
-Two longer runs stay outside CI. `make trim CORNER=tt SAMPLES=8` runs the trim search of one
+Three longer runs stay outside CI. `make trim CORNER=tt SAMPLES=8` runs the trim search of one
 corner and its mismatch samples (`benches/trim.toml`), and `make crossings` extracts the drawn
 blocks and runs every block testbench at the crossings of the supply, temperature and process
-ranges. Their results are recorded in `doc/notes/trim-runs.md` and `doc/notes/crossings.md`.
+ranges. `make hotlow` runs the whole pump at 1.14 V and 85 C with typical, slow and fast
+transistors (`benches/hotlow.toml`), holds its efficiency at 20 uA to the specification's
+45 % and splits its supply current by block. Their results are recorded in
+`doc/notes/trim-runs.md`, `doc/notes/crossings.md` and `doc/notes/hot-low-supply.md`.
