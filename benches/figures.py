@@ -18,6 +18,16 @@ START = 50e-9               # wakeup: stress and junctions from here on
 PDENTRY_WINDOW = 1e-6
 
 
+def operating_point(log):
+    """Fails a run whose operating point did not converge.
+
+    ngspice then falls back to a transient operating point, which does not hold the bench's
+    initial conditions, so the run starts from another state and its figures are not the bench's.
+    """
+    if "Transient op started" in log or "source stepping failed" in log:
+        raise measure.MeasureError("the operating point did not converge, so the run did not start from the bench's state")
+
+
 def junctions_and_stress(raw, devices, start, stop):
     worst = measure.stress(raw, devices, start, stop)
     print(f"worst stress {worst.volts:.3f} V ({worst.pair}) on {worst.device} at {worst.time * 1e6:.3f} us")
@@ -93,6 +103,8 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
+        with open(os.path.join(folder, "run.log")) as log:
+            operating_point(log.read())
         raw = measure.read_raw(os.path.join(folder, "pump.raw"))
         devices = measure.read_netlist(os.path.join(folder, "run.sp"), search=[os.getcwd()])
         lines = [measure._print(name, value) for name, value in BENCHES[argv[1]](raw, devices, vdd)]

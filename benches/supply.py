@@ -113,6 +113,7 @@ def main():
             log = handle.read()
         if result.returncode != 0 or re.search(r"timestep too small|aborted", log, re.I):
             raise measure.MeasureError(f"ngspice failed, see {path}.log")
+        figures.operating_point(log)
         raw = measure.read_raw(os.path.join(folder, "pump.raw"))
         devices = measure.read_netlist(path, search=[root])
         found = split_figures(raw, blocks, vdd) + figures.wakeup(raw, devices, vdd)

@@ -74,21 +74,20 @@ save v(xpump.xclock.xprev.xlow.back) v(xpump.xclock.xprev.xlow.x) v(xpump.xclock
 save v(xpump.xclock.xqset.top) v(xpump.xclock.xrc.mid) v(xpump.xclock.xs21.back) v(xpump.xclock.xs21.x) v(xpump.xclock.xs21.xfwd.mid) v(xpump.xclock.xs22.back) v(xpump.xclock.xs22.x) v(xpump.xclock.xs22.xfwd.mid)
 save v(xpump.xclock.xs23.back) v(xpump.xclock.xs23.x) v(xpump.xclock.xs23.xfwd.mid) v(xpump.xclock.xs24.back) v(xpump.xclock.xs24.x) v(xpump.xclock.xs24.xfwd.mid) v(xpump.xclock.xsample.xhigh.back) v(xpump.xclock.xsample.xhigh.x)
 save v(xpump.xclock.xsample.xlow.back) v(xpump.xclock.xsample.xlow.x) v(xpump.xclock.xsample.yhigh) v(xpump.xclock.xsample.ylow) v(xpump.xclock.xstill.mid) v(xpump.xclock.xtfall.cb) v(xpump.xclock.xtfall.ddone) v(xpump.xclock.xtfall.dsup)
-save v(xpump.xclock.xtfall.far) v(xpump.xclock.xtfall.gdone) v(xpump.xclock.xtfall.gsup) v(xpump.xclock.xtfall.tap) v(xpump.xclock.xtfall.tapg) v(xpump.xclock.xtfall.top) v(xpump.xclock.xtrise.cb) v(xpump.xclock.xtrise.ddone)
-save v(xpump.xclock.xtrise.dsup) v(xpump.xclock.xtrise.far) v(xpump.xclock.xtrise.gdone) v(xpump.xclock.xtrise.gsup) v(xpump.xclock.xtrise.tap) v(xpump.xclock.xtrise.tapg) v(xpump.xclock.xtrise.top) v(xpump.xclock.xxcn.mid)
-save v(xpump.xclock.xxcn.top) v(xpump.xclock.xxcs1.mid) v(xpump.xclock.xxdn.mid) v(xpump.xclock.xxdn.top) v(xpump.xclock.xxds1.mid) v(xpump.xcompare.bias_enb) v(xpump.xcompare.foot) v(xpump.xcompare.hyst)
-save v(xpump.xcompare.n1) v(xpump.xcompare.n2) v(xpump.xcompare.n3) v(xpump.xcompare.nbias) v(xpump.xcompare.outb) v(xpump.xcompare.rtop) v(xpump.xcompare.s2) v(xpump.xcompare.starve)
-save v(xpump.xcompare.tail) v(xpump.xdivide.a0) v(xpump.xdivide.a1) v(xpump.xdivide.a2) v(xpump.xdivide.a3) v(xpump.xdivide.a4) v(xpump.xdivide.a5) v(xpump.xdivide.a6)
-save v(xpump.xdivide.a7) v(xpump.xdivide.b0) v(xpump.xdivide.b1) v(xpump.xdivide.b2) v(xpump.xdivide.b3) v(xpump.xdivide.c0) v(xpump.xdivide.c1) v(xpump.xdivide.tap0)
-save v(xpump.xdivide.tap1) v(xpump.xdivide.tap10) v(xpump.xdivide.tap11) v(xpump.xdivide.tap12) v(xpump.xdivide.tap13) v(xpump.xdivide.tap14) v(xpump.xdivide.tap15) v(xpump.xdivide.tap2)
-save v(xpump.xdivide.tap3) v(xpump.xdivide.tap4) v(xpump.xdivide.tap5) v(xpump.xdivide.tap6) v(xpump.xdivide.tap7) v(xpump.xdivide.tap8) v(xpump.xdivide.tap9) v(xpump.xdivide.trimb0)
-save v(xpump.xdivide.trimb1) v(xpump.xdivide.trimb2) v(xpump.xdivide.trimb3) v(xpump.xdivide.trimd0) v(xpump.xdivide.trimd1) v(xpump.xdivide.trimd2) v(xpump.xdivide.trimd3) v(xpump.xprecharge.b1)
-save v(xpump.xprecharge.bypb) v(xpump.xprecharge.gbyp) v(xpump.xprecharge.gk) v(xpump.xprecharge.kd) v(xpump.xprecharge.km) v(xpump.xprecharge.welld) v(xpump.xprecharge.welldb1) v(xpump.xprecharge.welldb3)
-save v(xpump.xprecharge.wellg1) v(xpump.xprecharge.wellg2) v(xpump.xprecharge.wellk) v(xpump.xprecharge.wellku) v(xpump.xprecharge.wellp) v(xpump.xprecharge.wells) v(xpump.xshiftu.tap) v(xpump.xshiftv.tap)
-save v(xpump.xstage1.pan) v(xpump.xstage1.pbn) v(xpump.xstage1.plate_a) v(xpump.xstage1.plate_b) v(xpump.xstage1.wella) v(xpump.xstage1.wellb) v(xpump.xstage2.cn) v(xpump.xstage2.dn)
-save v(xpump.xstage2.ka) v(xpump.xstage2.kb) v(xpump.xstage2.plate_c) v(xpump.xstage2.plate_d) v(xpump.xstage2.vc) v(xpump.xstage2.vd) v(xpump.xstage2.wellc) v(xpump.xstage2.welld)
-save v(xpump.xstage2.wellkad) v(xpump.xstage2.wellkaf) v(xpump.xstage2.wellkas) v(xpump.xstage2.wellkbd) v(xpump.xstage2.wellkbf) v(xpump.xstage2.wellkbs) v(xpump.xstage2.wello) v(xpump.xstage2.wellp)
-save v(xpump.xstage2.xa) v(xpump.xstage2.xb)
+save v(xpump.xclock.xtfall.far) v(xpump.xclock.xtfall.ramp) v(xpump.xclock.xtfall.tap) v(xpump.xclock.xtfall.top) v(xpump.xclock.xtrise.cb) v(xpump.xclock.xtrise.ddone) v(xpump.xclock.xtrise.dsup) v(xpump.xclock.xtrise.far)
+save v(xpump.xclock.xtrise.ramp) v(xpump.xclock.xtrise.tap) v(xpump.xclock.xtrise.top) v(xpump.xclock.xxcn.mid) v(xpump.xclock.xxcn.top) v(xpump.xclock.xxcs1.mid) v(xpump.xclock.xxdn.mid) v(xpump.xclock.xxdn.top)
+save v(xpump.xclock.xxds1.mid) v(xpump.xcompare.bias_enb) v(xpump.xcompare.foot) v(xpump.xcompare.hyst) v(xpump.xcompare.n1) v(xpump.xcompare.n2) v(xpump.xcompare.n3) v(xpump.xcompare.nbias)
+save v(xpump.xcompare.outb) v(xpump.xcompare.rtop) v(xpump.xcompare.s2) v(xpump.xcompare.starve) v(xpump.xcompare.tail) v(xpump.xdivide.a0) v(xpump.xdivide.a1) v(xpump.xdivide.a2)
+save v(xpump.xdivide.a3) v(xpump.xdivide.a4) v(xpump.xdivide.a5) v(xpump.xdivide.a6) v(xpump.xdivide.a7) v(xpump.xdivide.b0) v(xpump.xdivide.b1) v(xpump.xdivide.b2)
+save v(xpump.xdivide.b3) v(xpump.xdivide.c0) v(xpump.xdivide.c1) v(xpump.xdivide.tap0) v(xpump.xdivide.tap1) v(xpump.xdivide.tap10) v(xpump.xdivide.tap11) v(xpump.xdivide.tap12)
+save v(xpump.xdivide.tap13) v(xpump.xdivide.tap14) v(xpump.xdivide.tap15) v(xpump.xdivide.tap2) v(xpump.xdivide.tap3) v(xpump.xdivide.tap4) v(xpump.xdivide.tap5) v(xpump.xdivide.tap6)
+save v(xpump.xdivide.tap7) v(xpump.xdivide.tap8) v(xpump.xdivide.tap9) v(xpump.xdivide.trimb0) v(xpump.xdivide.trimb1) v(xpump.xdivide.trimb2) v(xpump.xdivide.trimb3) v(xpump.xdivide.trimd0)
+save v(xpump.xdivide.trimd1) v(xpump.xdivide.trimd2) v(xpump.xdivide.trimd3) v(xpump.xprecharge.b1) v(xpump.xprecharge.bypb) v(xpump.xprecharge.gbyp) v(xpump.xprecharge.gk) v(xpump.xprecharge.kd)
+save v(xpump.xprecharge.km) v(xpump.xprecharge.welld) v(xpump.xprecharge.welldb1) v(xpump.xprecharge.welldb3) v(xpump.xprecharge.wellg1) v(xpump.xprecharge.wellg2) v(xpump.xprecharge.wellk) v(xpump.xprecharge.wellku)
+save v(xpump.xprecharge.wellp) v(xpump.xprecharge.wells) v(xpump.xshiftu.tap) v(xpump.xshiftv.tap) v(xpump.xstage1.pan) v(xpump.xstage1.pbn) v(xpump.xstage1.plate_a) v(xpump.xstage1.plate_b)
+save v(xpump.xstage1.wella) v(xpump.xstage1.wellb) v(xpump.xstage2.cn) v(xpump.xstage2.dn) v(xpump.xstage2.ka) v(xpump.xstage2.kb) v(xpump.xstage2.plate_c) v(xpump.xstage2.plate_d)
+save v(xpump.xstage2.vc) v(xpump.xstage2.vd) v(xpump.xstage2.wellc) v(xpump.xstage2.welld) v(xpump.xstage2.wellkad) v(xpump.xstage2.wellkaf) v(xpump.xstage2.wellkas) v(xpump.xstage2.wellkbd)
+save v(xpump.xstage2.wellkbf) v(xpump.xstage2.wellkbs) v(xpump.xstage2.wello) v(xpump.xstage2.wellp) v(xpump.xstage2.xa) v(xpump.xstage2.xb)
 * END OF SAVED NETS
 run
 write pump.raw

@@ -116,37 +116,27 @@ xwm m vss cparasitic c=2f
 .ends
 
 * INTERVAL TIMER
-* While c is high, node top falls through an rhigh string, and db and then gb fall when the
-* booster delay and the gap have run out. Both flags return high as soon as c falls, when the
-* string is charged again.
-* The gap is taken from a ratioed detector at tapg. Its NMOS threshold rises towards the slow
-* corner together with the rhigh sheet, so the slower string is read at a higher voltage and
-* the two cancel. Its load is switched on only once db has fallen, which halves its static
-* current. The delay is taken from a plain ratioed stage at tap.
-* The long load device sits on the supply side of its switch. Placed below the switch, it gave
-* up its channel charge into the node between them when gdone was reset, 60 mV over vdd while
-* db was still low, and the switch saw 1.36 V at the fast corner.
-* Neither detector has positive feedback. A latching detector flipped with picosecond time
-* constants on a slow input, which stopped the transient solver.
+* While c is high, node top falls through an rhigh string and db falls when the booster delay
+* has run out. gb falls a refill time after db, when a weak PMOS has charged a MOS capacitor,
+* so the part of the gap after the input switch turns on follows PMOS drive, as the refill
+* through that switch does. Both flags return high as soon as c falls.
+* The delay is taken from a plain ratioed stage at tap. It has no positive feedback, because a
+* latching detector flipped with picosecond time constants on a slow input, which stopped the
+* transient solver.
 .subckt timer c gb db vdd vss
 xcb c cb vdd vss inv
 xpre top c vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xr1 top tapg vss rhigh w=0.5u l=18u b=9
-xr2 tapg tap vss rhigh w=0.5u l=14.5u b=4
-xr3 tap far vss rhigh w=0.5u l=14.7u b=9
+xr1 top tap vss rhigh w=0.5u l=14u b=9
+xr2 tap far vss rhigh w=0.5u l=9u b=9
 xsw far c vss vss sg13_lv_nmos w=0.3u l=0.13u
 xwt top vss cparasitic c=3f
-xwg tapg vss cparasitic c=2f
 xwd tap vss cparasitic c=2f
 xwf far vss cparasitic c=1f
 
-xgdet gdone tapg vss vss sg13_lv_nmos w=0.6u l=0.13u
-xgload gsup vss vdd vdd sg13_lv_pmos w=0.15u l=8u  ; sets the detector current
-xgsw gdone db gsup vdd sg13_lv_pmos w=0.15u l=0.13u
-xgrst gdone cb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xginv gdone gb vdd vss inv wn=0.15u wp=0.15u nlength=0.3u plength=0.3u
-xwgs gsup vss cparasitic c=1f
-xwgd gdone vss cparasitic c=5f
+xgup ramp db vdd vdd sg13_lv_pmos w=0.15u l=2u             $ 8.5 to 13 ns from db to gb at the corners and crossings
+xgrst ramp db vss vss sg13_lv_nmos w=0.3u l=0.13u
+xgcap vss ramp vss vss sg13_lv_nmos w=2.5u l=2.5u
+xginv ramp gb vdd vss inv wn=0.15u wp=0.15u nlength=0.3u plength=0.3u
 
 xddet ddone tap vss vss sg13_lv_nmos w=0.15u l=0.13u
 xdsw dsup cb vdd vdd sg13_lv_pmos w=0.15u l=0.13u

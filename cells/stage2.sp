@@ -30,8 +30,8 @@ xc2b7 vd plate_d cap_cmim w=57.68u l=57.68u
 xc2b8 vd plate_d cap_cmim w=57.68u l=57.68u
 
 * INPUT SWITCHES
-* On only inside the low-side gap and the low half that follows it, with u or v about
-* 1 V below v2. Ron x C2 of about 6 ns refills a node to v2 well inside the gap.
+* On from one booster delay after their plate falls until it is commanded high again, with u
+* or v about 1 V below v2. Ron x C2 of about 6 ns refills a node to v2 within the gap.
 xmia vc u v2 wellc sg13_lv_pmos w=24u l=0.13u ng=12
 xmib vd v v2 welld sg13_lv_pmos w=24u l=0.13u ng=12
 
@@ -50,13 +50,13 @@ xkaf ka ka v2 wellkaf sg13_lv_pmos w=0.15u l=1u          $ keeps the middle node
 xkbf kb kb v2 wellkbf sg13_lv_pmos w=0.15u l=1u
 
 * OUTPUT SWITCHES
-* Each transfer is set by the rppd resistor in series, about 4 kOhm with the switch, so the
-* charge per transfer (3 to 4 pC in the window after the gap) varies with the sheet resistance
-* only. A switch alone would pass six times as much at the fast corner as at the slow one.
+* Each transfer is set by the rppd resistor in series, so the charge per transfer varies with
+* the sheet resistance and the headroom only. A switch alone would pass six times as much at
+* the fast corner as at the slow one.
 xmoa vc vd xa wello sg13_lv_pmos w=4u l=0.13u ng=2
 xmob vd vc xb wellp sg13_lv_pmos w=4u l=0.13u ng=2
-xra xa vout vss rppd w=1u l=6.5u b=1                     $ 3.5 kOhm at 260 Ohm/sq, folded
-xrb xb vout vss rppd w=1u l=6.5u b=1
+xra xa vout vss rppd w=1u l=14u b=1                      $ 7.6 kOhm for the 38 ns window at the fast corner
+xrb xb vout vss rppd w=1u l=14u b=1
 
 * BULK SELECTORS
 * Each well also has a diode from each terminal of its device. When both terminals sit equal

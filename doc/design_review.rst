@@ -312,10 +312,11 @@ Design review
      - The clockgen has 420 MOS, half the CPU of a whole-pump run, and its rhigh timers give
        41 ns of gap and 47 runts with ff MOS and wcs resistors.
      - serious
-     - Open, in signoff/pending (clockgen_compact). A clockgen of 150 MOS with MOS-delay gap
-       timing passes its testbench at the three corners and the four crossings, fast_wcs
-       included, and ran a wakeup at ff in 510 to 802 s against 27 to 30 minutes, but it
-       failed the whole pump at ss and in pdentry (compact clockgen note).
+     - The timers' gap now follows the refill, 13.8 to 15.4 ns with no runt at fast_wcs
+       (crossings note). The device count is open, in signoff/pending (clockgen_compact). A
+       clockgen of 150 MOS passes its testbench at the three corners and the four crossings
+       and ran a wakeup at ff in 510 to 802 s against 27 to 30 minutes, but it failed the
+       whole pump at ss and in pdentry (compact clockgen note).
      - compact clockgen testbench at tt, ss, ff and the crossings; its whole-pump runs
    * - RD3
      - The clockgen's internal stack nodes carry 5 fF of estimated wire load, which damps the
@@ -379,9 +380,9 @@ Design review
      - At a hold entry at ff an input switch saw 1.355 V, since its node fell while the level
        shift still held its gate at the node's earlier high level.
      - serious
-     - Open in the pump's clockgen. The compact clockgen brings the booster input down one
-       delay after its plate at a hold entry, as at any edge.
-     - steady and wakeup at ff, stress_v: 1.355 V in both
+     - The booster delay is now 3 to 4 ns at ff, so the gate comes down soon after its node
+       at a hold entry as at any edge. The input switches reach 1.318 V in steady at ff.
+     - steady and wakeup at ff, census
    * - RD12
      - ngspice warns that the body of every rppd and rhigh in stage 2, the level shifts and
        the divider top exceeds the resistor model's vmax against its substrate terminal.
@@ -389,10 +390,18 @@ Design review
      - The warnings are listed with the body voltages (resistor warnings note). The datasheet,
        not yet written, must state them against the PDK's rating.
      - wakeup run log at ff
+   * - RX1
+     - At 1.14 V and 85 C a 25 to 32 ns stage 2 gap let 16 to 36 uA flow back from vout:
+       31.5 to 37.1 % efficiency.
+     - serious
+     - The gap ends a refill time after the input switch turns on; 14 um transfer resistors.
+       36.6 to 41.4 %, pending.
+     - make hotlow
 
 DR1 to DR12 come from reviewers who had only the specification and the plan and worked
 concrete cases through it by reading the plan, R1 to R5 from a second reading of both, RC1 to
 RC9 from the waveforms of the first whole-pump circuit, RV1 to RV6 from a reading of the changed
-plan, RC10 to RC13 from later runs, and RD1 to RD12 from the drawn core's CI run, its notes and
-a reading of the plan changed after it. Figures come from the runs named in the README results
+plan, RC10 to RC13 from later runs, RD1 to RD12 from the drawn core's CI run, its notes and a
+reading of the plan changed after it, and RX1 from whole-pump runs at the crossings of the
+supply and temperature ranges. Figures come from the runs named in the README results
 table, all on the extracted core, unless a row names another run.

@@ -238,3 +238,34 @@ def test_a_stopped_run_fails(tmp_path, monkeypatch):
 def test_a_missing_figure_fails():
     with pytest.raises(measure.MeasureError, match="printed no trip_up"):
         trim.values("trip_down = 0.69\n", ["trip_up", "trip_down"], "the threshold deck")
+
+
+# START OF A RUN
+
+CONVERGED = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+FAILED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+          "Note: Starting source stepping\nWarning: source stepping failed\n"
+          "Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_a_converged_operating_point_passes():
+    figures.operating_point(CONVERGED)
+
+
+def test_a_transient_operating_point_fails():
+    with pytest.raises(measure.MeasureError, match="operating point"):
+        figures.operating_point(FAILED)
+    with pytest.raises(measure.MeasureError, match="operating point"):
+        figures.operating_point(CONVERGED + "Note: Transient op started\n")
+
+
+def test_a_run_without_its_log_fails(tmp_path, monkeypatch):
+    write_raw(tmp_path / "pump.raw", np.linspace(0, 2e-6, 21), {"vout": np.full(21, 2.8)})
+    (tmp_path / "run.sp").write_text("title\nx1 vout 0 0 0 sg13_lv_nmos w=1u l=0.13u\n.end\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert figures.main(["figures.py", "pdentry"]) == 1
+    (tmp_path / "run.log").write_text(FAILED)
+    assert figures.main(["figures.py", "pdentry"]) == 1
+    (tmp_path / "run.log").write_text(CONVERGED)
+    assert figures.main(["figures.py", "pdentry"]) == 0

@@ -327,9 +327,9 @@ set nodes = ( $nodes xdut.xpg.mid xdut.xphase.xhigh.back xdut.xphase.xhigh.x xdu
 set nodes = ( $nodes xdut.xprev.xhigh.x xdut.xprev.xhigh.xfwd.mid xdut.xprev.xlow.back xdut.xprev.xlow.x xdut.xprev.xlow.xfwd.mid xdut.xprev.yhigh xdut.xprev.ylow xdut.xqbset.mid xdut.xqbset.top xdut.xqset.mid )
 set nodes = ( $nodes xdut.xqset.top xdut.xrc.mid xdut.xs21.back xdut.xs21.x xdut.xs21.xfwd.mid xdut.xs22.back xdut.xs22.x xdut.xs22.xfwd.mid xdut.xs23.back xdut.xs23.x )
 set nodes = ( $nodes xdut.xs23.xfwd.mid xdut.xs24.back xdut.xs24.x xdut.xs24.xfwd.mid xdut.xsample.xhigh.back xdut.xsample.xhigh.x xdut.xsample.xlow.back xdut.xsample.xlow.x xdut.xsample.yhigh xdut.xsample.ylow )
-set nodes = ( $nodes xdut.xstill.mid xdut.xtfall.cb xdut.xtfall.ddone xdut.xtfall.dsup xdut.xtfall.far xdut.xtfall.gdone xdut.xtfall.gsup xdut.xtfall.tap xdut.xtfall.tapg xdut.xtfall.top )
-set nodes = ( $nodes xdut.xtrise.cb xdut.xtrise.ddone xdut.xtrise.dsup xdut.xtrise.far xdut.xtrise.gdone xdut.xtrise.gsup xdut.xtrise.tap xdut.xtrise.tapg xdut.xtrise.top xdut.xxcn.mid )
-set nodes = ( $nodes xdut.xxcn.top xdut.xxcs1.mid xdut.xxdn.mid xdut.xxdn.top xdut.xxds1.mid )
+set nodes = ( $nodes xdut.xstill.mid xdut.xtfall.cb xdut.xtfall.ddone xdut.xtfall.dsup xdut.xtfall.far xdut.xtfall.ramp xdut.xtfall.tap xdut.xtfall.top xdut.xtrise.cb xdut.xtrise.ddone )
+set nodes = ( $nodes xdut.xtrise.dsup xdut.xtrise.far xdut.xtrise.ramp xdut.xtrise.tap xdut.xtrise.top xdut.xxcn.mid xdut.xxcn.top xdut.xxcs1.mid xdut.xxdn.mid xdut.xxdn.top )
+set nodes = ( $nodes xdut.xxds1.mid )
 let net_high = vdd_v
 let net_low = 0
 foreach net $nodes

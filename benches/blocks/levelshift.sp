@@ -8,9 +8,9 @@ xcv2a v2 0 cap_cmim w=57.68u l=57.68u
 xcv2b v2 0 cap_cmim w=57.68u l=57.68u
 
 * BOOSTER OUTPUT
-* A 0 to v2 swing through the booster's output resistance, high for 61 ns of each 100 ns
-* period: the booster input is set with its plate command and cleared 11 ns after the plate falls.
-vin in_source 0 pulse(0 {2*vdd} 20n 0.5n 0.5n 60.5n 100n)
+* A 0 to v2 swing through the booster's output resistance, high for 55 ns of each 100 ns
+* period: the booster input is set with its plate command and cleared 5 ns after the plate falls.
+vin in_source 0 pulse(0 {2*vdd} 32n 0.5n 0.5n 54.5n 100n)
 rin in_source in 300
 
 * DEVICE UNDER TEST

@@ -11,21 +11,22 @@ xcv2b v2 0 cap_cmim w=57.68u l=57.68u
 
 * PLATE COMMANDS
 * As the clockgen drives them through its output resistance: each side is commanded high for
-* 50 ns of each 100 ns period, and its plate rises one gap (28 ns) later and falls with the command.
-vq q_source 0 pulse(0 {vdd} 48n 0.5n 0.5n 21.5n 100n)
+* 50 ns of each 100 ns period, and its plate rises one gap later and falls with the command.
+* The gap is the clockgen's at the slow corner (16 ns), the longest of the three corners, since
+* the bench's row is the output at 20 uA.
+vq q_source 0 pulse(0 {vdd} 48n 0.5n 0.5n 33.5n 100n)
 rq q_source q 200
-vqb qb_source 0 pulse(0 {vdd} 98n 0.5n 0.5n 21.5n 100n)
+vqb qb_source 0 pulse(0 {vdd} 98n 0.5n 0.5n 33.5n 100n)
 rqb qb_source qb 200
 
 * GATE DRIVE
-* Each booster output is high from its command to 11 ns after its plate falls and reaches the
+* Each booster output is high from its command to 5 ns after its plate falls and reaches the
 * input switch gate through a coupling capacitor like the level shift's. A 2 MOhm bleed to
-* 1.1 v2 stands in for the level shift's restore. Over the 61 % duty it holds the on level
-* within 0.1 V of the 4/7 v2 that the restore sets.
-vbu bu_source 0 pulse(0 {2*vdd} 20n 0.5n 0.5n 60.5n 100n)
+* 1.1 v2 stands in for the level shift's restore.
+vbu bu_source 0 pulse(0 {2*vdd} 32n 0.5n 0.5n 54.5n 100n)
 rbu bu_source bu 300
 xcu u bu cap_cmim w=15.6u l=15.6u
-vbv bv_source 0 pulse(0 {2*vdd} 70n 0.5n 0.5n 60.5n 100n)
+vbv bv_source 0 pulse(0 {2*vdd} 82n 0.5n 0.5n 54.5n 100n)
 rbv bv_source bv 300
 xcv v bv cap_cmim w=15.6u l=15.6u
 vcentre centre 0 {2.2*vdd}

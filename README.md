@@ -77,9 +77,12 @@ blocks as schematics with estimated wire and well loads.
 sequencer. It passes its own testbench (`benches/blocks/clockgen_compact.sp`) but not yet the
 whole pump, so the pump does not use it (compact clockgen note).
 
-Stage 2 runs with a low-side gap. A falling plate drops its node, the input switch refills
-it to v2 in the gap of about 27 ns, and only then does the other plate rise, so the
-cross-coupled devices see vdd plus whatever the refill left, not vdd plus the transfer. Stage 2
+Stage 2 runs with a low-side gap. A falling plate drops its node, the input switch turns on
+3 to 6.5 ns later and refills it to v2, and only then does the other plate rise, so the
+cross-coupled devices see vdd plus whatever the refill left, not vdd plus the transfer. The gap
+ends a refill time after the input switch turns on, timed by a PMOS charging a MOS capacitor,
+and lasts 12 to 16 ns at the three corners. It is kept short because both output switches
+pass charge back from vout while both nodes sit at v2, most of all at 1.14 V and 85 C. Stage 2
 is parked (both plates low, both input switches on) while the bypass switch holds vout at v2
 in a wake-up and while bias_en is high with run low during power-down entry. A hold parks
 stage 2 for one half period and then raises both plates, so both nodes are fresh when the
