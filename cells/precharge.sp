@@ -18,7 +18,7 @@ xmk v2 gk vdd wellk sg13_lv_pmos w=4u l=0.5u ng=2         $ refills vout and v2 
 xku gk vdd v2 wellku sg13_lv_pmos w=1u l=0.13u
 xkc gk vdd km vss sg13_lv_nmos w=0.15u l=0.13u
 xks km pre kd vss sg13_lv_nmos w=0.15u l=2u             $ weak, so the pull-up wins above vdd + |Vtp|
-xwkd kd vss cparasitic c=20f                       $ keeps the stack node from being kicked below ground by pre
+xckd kd vss cap_cmim w=3.6u l=3.6u                 $ 20 fF, so the fall of pre cannot kick kd below ground
 xkd kd kd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xkl km pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xkf vdd gk km vss sg13_lv_nmos w=0.3u l=0.13u             $ holds km near vdd while gk is above it, so the cascode sees gk - vdd, not gk

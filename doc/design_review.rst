@@ -397,11 +397,17 @@ Design review
      - The gap ends a refill time after the input switch turns on; 14 um transfer resistors.
        36.6 to 41.4 %, pending.
      - make hotlow
+   * - RS1
+     - The pre-charge keeper's stack node kd relied on a 20 fF cparasitic, a capacitor that no
+       layout holds and LVS cannot check.
+     - minor
+     - A 20 fF cap_cmim unit of 3.6 x 3.6 um.
+     - wakeup, pdentry and powerdown at tt, slow and fast
 
 DR1 to DR12 come from reviewers who had only the specification and the plan and worked
 concrete cases through it by reading the plan, R1 to R5 from a second reading of both, RC1 to
 RC9 from the waveforms of the first whole-pump circuit, RV1 to RV6 from a reading of the changed
 plan, RC10 to RC13 from later runs, RD1 to RD12 from the drawn core's CI run, its notes and a
-reading of the plan changed after it, and RX1 from whole-pump runs at the crossings of the
-supply and temperature ranges. Figures come from the runs named in the README results
+reading of the plan changed after it, RX1 from whole-pump runs at the crossings of the supply
+and temperature ranges, and RS1 from a reading of the schematics. Figures come from the runs named in the README results
 table, all on the extracted core, unless a row names another run.
