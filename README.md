@@ -41,7 +41,7 @@ Neither a stability row nor a start-up row therefore applies.
 | port | direction | function |
 | --- | --- | --- |
 | vdd, vss | supply | core supply, 1.14 to 1.26 V |
-| vout | output | regulated 2.8 V rail, 50 pF of cap_cmim and up to 20 uA outside |
+| vout | output | regulated 2.8 V rail, 50 pF of cap_cmim and up to 20 uA outside. The load is off in power-down and is applied from the wake command. With 20 uA drawn through power-down, the bypass diode's well is forward-biased beyond 0.4 V for longer than 2 ns at the slow corner's handover |
 | clk | input | 10 MHz clock |
 | vref | input | 0.7 V reference |
 | trim0 to trim3 | input | output trim, code 8 nominal, a higher code raises vout by about 1 % |
@@ -52,7 +52,20 @@ Neither a stability row nor a start-up row therefore applies.
 | cmp | output | high while the output is below its threshold |
 
 The sequencer that will drive run, pre, byp and bias_en from en is not built yet, so the
-benches drive these pins directly with real edges.
+benches drive these pins directly with real edges, in this order.
+
+- A wake-up raises byp and bias_en first. Two clock periods (0.2 us) later pre falls and run
+  rises, and byp falls ten clock periods after run. Changing the four pins together
+  overstresses the stage 1 output switches.
+- A wake-up needs the settled power-down state. One started 1 us after vdd has risen, with the
+  pins in power-down, overstresses stage 1, because v2 and vout have not reached their
+  pre-charged levels.
+- Power-down entry lowers run and raises pre together, and holds bias_en high for at least
+  2 us while the pre-charge brings v2 and vout down, then lowers bias_en. Lowering bias_en
+  together with run leaves vout high while v2 falls, which overstresses the gate devices of the
+  bypass switch in the pre-charge block.
+- A wake-up from the state that an entry leaves overstresses stage 1 and is open
+  (wake_after_entry in signoff/pending).
 
 ## Blocks
 
