@@ -632,6 +632,14 @@ def wake_time(raw, node, begin, reference, fraction=0.97, stop=None):
     return edges[0] - begin
 
 
+# COMMAND BENCHES
+
+def command_environment():
+    """Run folder, corner header, netlist and supply that signoff gives a command bench."""
+    return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]))
+
+
 # COMMAND LINE
 
 def spice_number(text):

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Efficiency at 20 uA after a wake-up, and where the supply current goes, from one whole-pump run."""
 import os
-import re
-import subprocess
 import sys
 
 import figures
 import measure
+import trim
 
 # The wakeup deck is run as it stands, with an ammeter in the vdd pin of each block. Its load
 # is 20 uA from en on, and the window opens once vout has settled.
@@ -96,26 +95,15 @@ def split_figures(raw, blocks, vdd):
 def main():
     root = os.getcwd()
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = measure.command_environment()
         pump, blocks = split_pump(open(os.path.join(root, "cells", "pump.sp")).read())
         with open(os.path.join(folder, "pump.sp"), "w") as handle:
             handle.write(pump)
         deck = split_deck(open(os.path.join(root, "benches", "wakeup.sp")).read(), header, netlist,
                           os.path.join(folder, "pump.sp"), blocks)
-        path = os.path.join(folder, "supply.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        with open(path + ".log", "w") as handle:
-            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        with open(path + ".log") as handle:
-            log = handle.read()
-        if result.returncode != 0 or re.search(r"timestep too small|aborted", log, re.I):
-            raise measure.MeasureError(f"ngspice failed, see {path}.log")
-        figures.operating_point(log)
+        figures.operating_point(trim.ngspice(folder, "supply.sp", deck))
         raw = measure.read_raw(os.path.join(folder, "pump.raw"))
-        devices = measure.read_netlist(path, search=[root])
+        devices = measure.read_netlist(os.path.join(folder, "supply.sp"), search=[root])
         found = split_figures(raw, blocks, vdd) + figures.wakeup(raw, devices, vdd)
         lines = [measure._print(name, value) for name, value in found]
     except (measure.MeasureError, KeyError, ValueError, OSError) as error:

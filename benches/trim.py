@@ -225,9 +225,7 @@ def search(divider, centre, run):
 def main():
     root = os.getcwd()
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = measure.command_environment()
         divider, centre = block_figures(root, folder, header, netlist, vdd)
         code, (idle, loaded) = search(divider, centre,
                                       lambda trial: pump_means(root, folder, header, netlist, trial, vdd))
