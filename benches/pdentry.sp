@@ -38,7 +38,10 @@ xcload vout 0 cap_cmim w=182.6u l=182.6u
 + v(xpump.xprecharge.gbyp)=2.8
 
 * Solver: gear at reltol 1e-3 with the truncation error held to trtol 1 (solver setting note).
-.options method=gear reltol=1e-3 trtol=1 rshunt=1e12 gmin=1e-13
+* The operating point's iteration limit is 1000: with the default of 100, gmin and source
+* stepping both failed at the slow corner and ngspice fell back to a transient operating
+* point. The limit sets how long the search may go on, not the solution.
+.options method=gear reltol=1e-3 trtol=1 rshunt=1e12 gmin=1e-13 itl1=1000
 .tran 0.1n 10u 0 0.2n
 
 .control
