@@ -146,8 +146,8 @@ Design review
      - The one-way keeper holds the gate through a hold of any length, and a hold now refills
        both stage 2 nodes and raises both plates, so neither node delivers through the hold
        (stage 2 hold note). At ff a stage 2 input switch still saw 1.355 V gate-drain at a
-       hold entry in the run at trtol 7, where the level shift holds its gate at the node's earlier high level
-       while the node falls: open, in signoff/pending.
+       hold entry, where the level shift held its gate at the node's earlier high level while
+       the node fell; with the shorter booster delay it reaches 1.317 V in steady (RD11).
      - steady at every corner, 12 us at no load before the step to 20 uA, stress_v and
        ripple_0ua_mv
    * - RC3
@@ -159,8 +159,8 @@ Design review
        transfer. Stage 1 has no gap, and early in a fast wake-up its 20 um refill NMOS saw
        1.372 V; a series resistor made it worse, and the refill NMOS is now 40 um, 1.286 V,
        with stage 1's worst device at 1.321 V, at a cost of 0.4 points of efficiency at tt
-       (stage 1 refill note). The stage 2 hold
-       entry, 1.355 V at ff, is open in signoff/pending (stage 2 hold note).
+       (stage 1 refill note). The stage 2 input switch at a hold entry, once 1.355 V at
+       ff, reaches 1.318 V in wakeup (RD11).
      - wakeup at every corner, stress_v
    * - RC4
      - Clockgen stack nodes beside the current-starved delays were kicked about 0.3 V past
@@ -305,9 +305,10 @@ Design review
      - serious
      - Open, in signoff/pending. The comparator's first output inverter is starved, which
        removes most of its crowbar current (4.04 against 6.62 uA at ff in its pump-like
-       testbench, comparator note). Stage 2 series switches that block the reverse path were
-       run and not kept (RD5), and the compact clockgen is not yet in the pump (RD2).
-     - steady at ff, efficiency_pct: 40.86 %
+       testbench, comparator note), and the stage 2 gap ends a refill time after the input
+       switch turns on (RX1). Stage 2 series switches that block the reverse path were run and
+       not kept (RD5), and the compact clockgen is not yet in the pump (RD2).
+     - steady at ff, efficiency_pct: 43.05 %
    * - RD2
      - The clockgen has 420 MOS, half the CPU of a whole-pump run, and its rhigh timers give
        41 ns of gap and 47 runts with ff MOS and wcs resistors.
@@ -347,14 +348,14 @@ Design review
      - The comparator takes 4.04 uA at ff in a testbench that loads and drives it as the pump
        does, against 3.5 uA, with its ff delay at 15.7 and 17.3 ns against 17.3 and 16.2 ns
        before. Its bias takes 1.5 us to settle at ss against 0.43 us before (comparator note).
-     - comparator testbench; steady at ff, ripple_20ua_mv: 111.3 mV
+     - comparator testbench; steady at ff, ripple_20ua_mv: 96.5 mV
    * - RD7
      - The CPU sum leaves out the sequencer, the fault reruns and the neighbour codes of the
        trim search, about 72 to 83 minutes of CI.
      - serious
      - Open, in signoff/pending (ci_time, trim_in_ci). The rate waits on the compact
        clockgen (RD2).
-     - CI wall time in the README: 1899 s
+     - CI wall time in the README: 3133 s
    * - RD8
      - 80 mV of droop, an input switch on level of up to 1.35 V and logic nodes 50 mV past
        each rail all pass the budgets and still break 1.35 V at ff.
@@ -374,14 +375,15 @@ Design review
        sharing the machine with four more jobs they passed it and CI failed.
      - serious
      - Each whole-pump bench's time-out is at least twice its time in the last full CI run:
-       steady 90, wakeup 70 and pdentry 60 minutes.
+       steady 100, wakeup 70 and pdentry 60 minutes.
      - CI run of the README
    * - RD11
      - At a hold entry at ff an input switch saw 1.355 V, since its node fell while the level
        shift still held its gate at the node's earlier high level.
      - serious
      - The booster delay is now 3 to 4 ns at ff, so the gate comes down soon after its node
-       at a hold entry as at any edge. The input switches reach 1.318 V in steady at ff.
+       at a hold entry as at any edge. The input switches reach 1.317 V in steady and
+       1.318 V in wakeup at ff.
      - steady and wakeup at ff, census
    * - RD12
      - ngspice warns that the body of every rppd and rhigh in stage 2, the level shifts and

@@ -4,7 +4,8 @@ Every device above 1.25 V between two of its terminals, and every junction forwa
 for more than 1 ns, in the whole-pump benches on the extracted core. Each whole-pump bench
 writes the list to census.txt in its run folder (`python3 benches/measure.py census --netlist
 run.sp --from T`, in the post step of signoff/tekstak.toml). The counts and the ss section come
-from the CI run of the README results, at reltol 1e-3 and trtol 1, on the 15 us steady deck.
+from the CI run of the comparator change, at reltol 1e-3 and trtol 1, on the 15 us steady deck;
+the last section gives the CI run of the README results, after the stage 2 gap change.
 The tt and ff tables come from the CI run before it, whose circuit differed only in the
 comparator. In the later run the worst figure of each bench at tt and ff is within 1 mV of the
 earlier one, but the entries were not compared one by one. Steady and pdentry open their window at 1 us, wakeup at 50 ns.
@@ -74,9 +75,23 @@ pdentry, of which 32, 31 and 43 are in the clockgen.
 | pdentry | 1.327 to 1.332 | gs, ds | booster restore xmkp, input PMOS xpa and clamp xclp | 4.68 to 4.98 us | not read |
 | pdentry | 1.319 to 1.324 | ds | clockgen phase latch, pre-charge booster input PMOS | 3.50, 9.50 us | not read |
 
+## After the stage 2 gap change
+
+In the CI run of the README results the counts are 144, 1 and 2051 in wakeup, 26, 0 and 1823 in
+steady and 59, 3 and 2088 in pdentry (tt, ss, ff). Nothing passes 1.35 V at any corner. The
+worst entries at ff are the booster delay inverters xnb and xpb (node late, gate to drain),
+1.344 V in steady and 1.345 V in wakeup and pdentry, and in pdentry the clockgen phase latch at
+the bias edge, 1.345 V at 9.50 us. The stage 2 output switches xmoa and xmob reach 1.342 V
+(14.64 us in steady, 6.74 us in wakeup) and the input switches 1.317 V in steady and 1.318 V in
+wakeup; none of these waveforms has been read. At tt the worst entry of each bench is the
+booster delay inverter at 1.286 V. At ss the one entry in wakeup is the comparator's hysteresis
+switch, 1.258 V at 1.558 us, as before; steady has none, and pdentry three, all on the inverter
+xxcs2 of the stage 2 plate set gate in the clockgen, 1.269 V at 4.68 us.
+
 ## What is left
 
-The list is not empty. Above 1.35 V stand only the stage 2 input switches at a hold entry at
-ff, 1.355 V in wakeup and steady; these are the pending stress rows. The booster delay
-inverters, the booster input PMOS and the clockgen phase latch at ff sit within 5 to 20 mV of
-the limit, and their waveforms have not been read.
+With fast transistors at 1.26 V and -20 C, outside CI, the stage 2 output switches xmoa and xmob
+reach 1.357 V in steady and 1.356 V in wakeup, and the stress rows stand in signoff/pending
+(crossing_stress_fast_cold). At the ff corner the booster delay inverters, the output switches
+and the clockgen phase latch sit within 5 to 8 mV of the limit, and their waveforms have not
+been read.

@@ -86,3 +86,11 @@ budget, with the booster lead at 16.3 ns against its 15 ns. So the ff gap cannot
 far enough to matter before the ss gap breaks its budget. The change was not kept and no
 whole-pump run was made with it. The first row's ff figure is from the clockgen gap switch
 note's run; its ss gap was not run on this revision.
+
+## A gap that follows the refill
+
+The gap now ends a refill time after the input switch turns on, from a weak PMOS charging a MOS
+capacitor, and the stage 2 transfer resistors are 14 um long (hot-low supply note). The ff gap
+is 11.8 to 12.8 ns in the clockgen testbench. In the CI run of the README the efficiency at ff
+is 43.05 % against 40.86 %, and at tt 46.92 % against 45.34 %. The row is still missed at ff by
+1.95 points.

@@ -29,11 +29,15 @@ until the edge that ends it.
 ## Result and what is left
 
 With this hold the steady and wakeup stress is met at tt (1.289 V, 1.289 V) and ss (1.225 V,
-1.235 V) on the extracted core, and at ff a stage 2 input switch still sees 1.355 V gate-drain
-at a hold entry in steady (13.92 us) and in wakeup (4.82 us), all in the CI run of the README:
-the node that delivered after the restart falls at the edge that begins the hold, while the
-level shift still holds the switch gate at the node's earlier high level. This is the fourth
-hold run at ff, and the row stays in signoff/pending with 1.355 V as its best figure. A longer
-transfer resistor, which would shrink the delivery and so the fall, has not been run; the
-layout script draws stage 2 from its netlist, so it needs no hand work. A slower comparator
-raised this figure to 1.378 V (comparator note).
+1.235 V) on the extracted core, and at ff a stage 2 input switch still saw 1.355 V gate-drain
+at a hold entry in steady (13.92 us) and in wakeup (4.82 us), all in the CI run of the
+comparator change: the node that delivered after the restart falls at the edge that begins the
+hold, while the level shift still holds the switch gate at the node's earlier high level. This
+is the fourth hold run at ff, and the row stayed in signoff/pending with 1.355 V as its best
+figure. A longer transfer resistor, which would shrink the delivery and so the fall, had not
+been run then. A slower comparator raised this figure to 1.378 V (comparator note).
+
+Since the stage 2 gap change (hot-low supply note), with a booster delay of 3 to 4 ns at ff and
+14 um transfer resistors, the input switches reach 1.317 V in steady and 1.318 V in wakeup at
+ff, and the stress rows are met at the three corners (CI run of the README results, census
+note).
