@@ -16,6 +16,7 @@ START = 50e-9               # wakeup: stress and junctions from here on
 # from the held levels of a running pump, as steady does, and its first plate edges settle
 # them; the wakeup bench covers the start from power-down.
 PDENTRY_WINDOW = 1e-6
+PUMP = "xpump."             # instance of the pump in every whole-pump deck
 
 
 def operating_point(log):
@@ -93,7 +94,19 @@ def pdentry(raw, devices, vdd):
     return junctions_and_stress(raw, devices, PDENTRY_WINDOW, raw.time[-1])
 
 
-BENCHES = {"steady": steady, "wakeup": wakeup, "pdentry": pdentry}
+def pump_devices(devices):
+    """The pump's MOS, without the kit cells that a deck puts on a pin in place of the sequencer."""
+    inside = [device for device in devices if device.path.startswith(PUMP)]
+    if not inside:
+        raise measure.MeasureError(f"the netlist holds no MOS under {PUMP.rstrip('.')}")
+    return inside
+
+
+def kitpre(raw, devices, vdd):
+    return junctions_and_stress(raw, pump_devices(devices), START, raw.time[-1])
+
+
+BENCHES = {"steady": steady, "wakeup": wakeup, "pdentry": pdentry, "kitpre": kitpre}
 
 
 def main(argv):

@@ -17,8 +17,11 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["stage1", "stage2", "booster", "levelshift", "precharge", "clockgen", "comparator", "divider"]
+# The kit's standard cells, which a bench may use to drive a pin as the sequencer will
+KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # Bench, and the source currents that its figures read beside the nets
-DECKS = {"steady": ["vdd#branch", "vload#branch"], "wakeup": ["vdd#branch", "vload#branch"], "pdentry": ["vdd#branch"]}
+DECKS = {"steady": ["vdd#branch", "vload#branch"], "wakeup": ["vdd#branch", "vload#branch"], "pdentry": ["vdd#branch"],
+         "kitpre": ["vdd#branch"]}
 BEGIN = "* SAVED NETS"
 END = "* END OF SAVED NETS"
 PER_LINE = 8
@@ -29,7 +32,7 @@ def nets(deck):
     with tempfile.TemporaryDirectory() as folder:
         whole = Path(folder, "whole.sp")
         lines = deck.read_text().splitlines()
-        includes = [f".include {ROOT / 'cells' / f'{cell}.sp'}" for cell in CELLS]
+        includes = [f".include {ROOT / 'cells' / f'{cell}.sp'}" for cell in CELLS] + [f".include {KIT_CELLS}"]
         whole.write_text("\n".join(lines[:1] + includes + lines[1:]) + "\n")
         devices = measure.read_netlist(whole, [ROOT])
     found = {node for mos in devices for node in (mos.drain, mos.gate, mos.source, mos.bulk)} - {"0"}

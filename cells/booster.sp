@@ -2,12 +2,14 @@
 
 * BREAK BEFORE MAKE
 * Each edge first turns the old side off and lets the cascode gate of the new side reach
-* out, and only then turns the new side on. The delayed copy of in sets that gap (about
-* 0.5 ns at tt).
-xpa ina in vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xna ina in vss vss sg13_lv_nmos w=0.15u l=0.5u
-xcl ina vss vss vss sg13_lv_nmos w=1u l=1u              $ keeps in's edge from kicking ina past the rails
-xclp ina vdd vdd vdd sg13_lv_pmos w=1u l=1u
+* out, and only then turns the new side on. The delayed copy of in sets that gap, about
+* 0.3 ns at tt between the gate signals down and upb. A kit cell's 0.1 ns edge on in couples
+* into ina through the input inverter's gate, so ina is held by a short inverter and delayed
+* by gate capacitance that stays inverted whichever rail ina rests at.
+xpa ina in vdd vdd sg13_lv_pmos w=0.22u l=0.13u         $ short: little channel charge to kick ina, and strong enough to hold it
+xna ina in vss vss sg13_lv_nmos w=0.15u l=0.13u
+xcl vss ina vss vss sg13_lv_nmos w=0.8u l=0.8u          $ inverted while ina is high, against a rising edge of in; with xclp it sets the delay of late
+xclp vdd ina vdd vdd sg13_lv_pmos w=0.8u l=0.8u         $ inverted while ina is low, against a falling edge
 xpb late ina vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnb late ina vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpn1 dnx in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2     $ NOR: pull-down on after both are low

@@ -86,6 +86,29 @@ def test_pdentry_window_opens_before_the_entry(tmp_path):
     assert found["stress_v"] == pytest.approx(1.4, abs=1e-3)
 
 
+def kitpre_raw(tmp_path, driver_drain, pump_drain):
+    time = np.linspace(0, 1.5e-6, 1501)
+    # the driver at its level all through, and a pump device at its level from 0.4 us on
+    pump = np.where(time >= 0.4e-6, pump_drain, 1.0)
+    vectors = {"d": np.full_like(time, driver_drain), "e": pump, "g": np.zeros_like(time)}
+    return measure.read_raw(write_raw(tmp_path / "kitpre.raw", time, vectors))
+
+
+KITPRE_DEVICES = [nmos("xdrive.xn0", "d", "g", "0"), nmos("xpump.xboostp.xna", "e", "g", "0")]
+
+
+def test_kitpre_judges_the_pump_and_not_its_driver(tmp_path):
+    found = dict(figures.kitpre(kitpre_raw(tmp_path, 1.5, 1.3), KITPRE_DEVICES, VDD))
+    assert found["stress_v"] == pytest.approx(1.3, abs=1e-3)
+    found = dict(figures.kitpre(kitpre_raw(tmp_path, 1.3, 1.5), KITPRE_DEVICES, VDD))
+    assert found["stress_v"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_kitpre_needs_the_pump(tmp_path):
+    with pytest.raises(measure.MeasureError, match="xpump"):
+        figures.kitpre(kitpre_raw(tmp_path, 1.5, 1.3), KITPRE_DEVICES[:1], VDD)
+
+
 def test_windows_pick_whole_cycles(tmp_path):
     raw = steady_raw(tmp_path)
     loaded, idle = figures.load_windows(raw, VDD, figures.STEADY_LOAD_STEP, figures.STEADY_SETTLE)

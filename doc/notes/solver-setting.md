@@ -122,6 +122,21 @@ which moved by 14 mV and 6.3 mV while the latches were free. The run at 5e-4 too
 wall time beside a CI run. wakeup and pdentry were not run again at half the tolerance on this
 revision; pdentry shares the pinned start.
 
+## Pre from a kit cell
+
+The kitpre deck drives pre from a kit sg13g2_buf_1, whose edges are 0.1 to 0.15 ns long, with
+the setting of the other decks. It was run at fast, where its row binds, with `signoff sim
+signoff/tekstak.toml kitpre --corner fast` and once each with only the reltol or only the step
+bound of the deck changed, on the circuit with the short booster input inverter and its MOS
+capacitors:
+
+| figure | reltol 1e-3, 0.2 ns | reltol 5e-4 | step at most 0.1 ns | largest move | tenth of margin |
+| --- | --- | --- | --- | --- | --- |
+| stress_v | 1.3279 | 1.3270 | 1.3279 | 0.9 mV | 2.2 mV |
+| forward_ns | 0.0926 | 0.0920 | 0.0922 | 0.0006 ns | 0.19 ns |
+
+Each run of 1.5 us took about 2.5 minutes of wall time.
+
 ## Rate
 
 At trtol 1 the whole pump on the extracted core ran at about 125 s of CPU per simulated
