@@ -405,11 +405,18 @@ Design review
      - minor
      - A 20 fF cap_cmim unit of 3.6 x 3.6 um.
      - wakeup, pdentry and powerdown at tt, slow and fast
+   * - RK1
+     - A kit cell's 0.1 ns edge on pre kicked the pre-charge booster's ina past a rail:
+       1.393 V at fast.
+     - serious
+     - A short input inverter, and ina delayed by MOS capacitors inverted at either rail.
+     - kitpre, stress_v at every corner
 
 DR1 to DR12 come from reviewers who had only the specification and the plan and worked
 concrete cases through it by reading the plan, R1 to R5 from a second reading of both, RC1 to
 RC9 from the waveforms of the first whole-pump circuit, RV1 to RV6 from a reading of the changed
 plan, RC10 to RC13 from later runs, RD1 to RD12 from the drawn core's CI run, its notes and a
 reading of the plan changed after it, RX1 from whole-pump runs at the crossings of the supply
-and temperature ranges, and RS1 from a reading of the schematics. Figures come from the runs named in the README results
-table, all on the extracted core, unless a row names another run.
+and temperature ranges, RS1 from a reading of the schematics, and RK1 from a wake-up with pre
+driven by a kit cell. Figures come from the runs named in the README results table, all on the
+extracted core, unless a row names another run.
