@@ -160,7 +160,7 @@ Design review
        1.372 V; a series resistor made it worse, and the refill NMOS is now 40 um, 1.286 V,
        with stage 1's worst device at 1.321 V, at a cost of 0.4 points of efficiency at tt
        (stage 1 refill note). The stage 2 input switch at a hold entry, once 1.355 V at
-       ff, reaches 1.318 V in wakeup (RD11).
+       ff, reaches 1.317 V in wakeup (RD11).
      - wakeup at every corner, stress_v
    * - RC4
      - Clockgen stack nodes beside the current-starved delays were kicked about 0.3 V past
@@ -168,8 +168,8 @@ Design review
      - serious
      - The delays are rhigh interval timers into plain gates, with no starved stacks and no
        positive feedback (clockgen timers note). The falling-edge timer switch, 1.359 V at
-       ff, was mended as RC10. The largest clockgen figures left are 1.273 V at tt and
-       1.345 V at ff, on the phase latch at the bias edge of pdentry (census note).
+       ff, was mended as RC10. The largest clockgen figures left are 1.258 V at tt and
+       1.345 V at ff, the latter on the phase latch at the bias edge of pdentry (census note).
      - clockgen block bench, stress; wakeup and steady census
    * - RC5
      - The level shift upper clamp (1.54 V), the booster restore pair and its selectors
@@ -308,7 +308,7 @@ Design review
        testbench, comparator note), and the stage 2 gap ends a refill time after the input
        switch turns on (RX1). Stage 2 series switches that block the reverse path were run and
        not kept (RD5), and the compact clockgen is not yet in the pump (RD2).
-     - steady at ff, efficiency_pct: 43.05 %
+     - steady at ff, efficiency_pct: 43.00 %
    * - RD2
      - The clockgen has 420 MOS, half the CPU of a whole-pump run, and its rhigh timers give
        41 ns of gap and 47 runts with ff MOS and wcs resistors.
@@ -348,14 +348,14 @@ Design review
      - The comparator takes 4.04 uA at ff in a testbench that loads and drives it as the pump
        does, against 3.5 uA, with its ff delay at 15.7 and 17.3 ns against 17.3 and 16.2 ns
        before. Its bias takes 1.5 us to settle at ss against 0.43 us before (comparator note).
-     - comparator testbench; steady at ff, ripple_20ua_mv: 96.5 mV
+     - comparator testbench; steady at ff, ripple_20ua_mv: 96.6 mV
    * - RD7
      - The CPU sum leaves out the sequencer, the fault reruns and the neighbour codes of the
        trim search, about 72 to 83 minutes of CI.
      - serious
      - Open, in signoff/pending (ci_time, trim_in_ci). The rate waits on the compact
        clockgen (RD2).
-     - CI wall time in the README: 3133 s
+     - CI wall time in the README: 2191 s
    * - RD8
      - 80 mV of droop, an input switch on level of up to 1.35 V and logic nodes 50 mV past
        each rail all pass the budgets and still break 1.35 V at ff.
@@ -375,15 +375,15 @@ Design review
        sharing the machine with four more jobs they passed it and CI failed.
      - serious
      - Each whole-pump bench's time-out is at least twice its time in the last full CI run:
-       steady 100, wakeup 70 and pdentry 60 minutes.
+       steady 100, wakeup 70, pdentry 60 and kitpre 30 minutes.
      - CI run of the README
    * - RD11
      - At a hold entry at ff an input switch saw 1.355 V, since its node fell while the level
        shift still held its gate at the node's earlier high level.
      - serious
      - The booster delay is now 3 to 4 ns at ff, so the gate comes down soon after its node
-       at a hold entry as at any edge. The input switches reach 1.317 V in steady and
-       1.318 V in wakeup at ff.
+       at a hold entry as at any edge. The input switches reach 1.317 V in steady and in
+       wakeup at ff.
      - steady and wakeup at ff, census
    * - RD12
      - ngspice warns that the body of every rppd and rhigh in stage 2, the level shifts and
@@ -397,7 +397,7 @@ Design review
        31.5 to 37.1 % efficiency.
      - serious
      - The gap ends a refill time after the input switch turns on; 14 um transfer resistors.
-       36.6 to 41.4 %, pending.
+       36.5 to 41.3 %, pending.
      - make hotlow
    * - RS1
      - The pre-charge keeper's stack node kd relied on a 20 fF cparasitic, a capacitor that no

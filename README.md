@@ -104,54 +104,59 @@ burst restarts.
 ## Results
 
 Every figure below comes from one `signoff run signoff/tekstak.toml`, run by `.ci/run` on a
-clean clone with an empty HOME on 2026-12-26 (3133 s of wall time on 8 cores, exit 0, SIGNOFF
-OPEN for the pump with every failure on the pending list and SIGNOFF PASS for the drawn blocks;
-a sign-off of the drawn blocks on two cores shared the machine for 4 of its first 6 minutes).
-A CI run of the revision before, whose pdentry deck did not find its operating point at ss,
-gave the same figures in every other run. The whole-pump benches take stage 1, stage 2, the
+clean clone with an empty HOME on 2026-12-26 (2191 s of wall time on 8 cores, exit 0, SIGNOFF
+OPEN for the pump with every failure on the pending list and SIGNOFF PASS for the drawn
+blocks), on the revision with the short booster input inverter; the commits after it change
+only documents and the reasons in signoff/pending. The whole-pump benches take stage 1, stage 2, the
 boosters and the level shifts from their extracted layouts (capacitance only) and the
 pre-charge, clockgen, comparator and divider from their schematics; every figure is one
 continuous run from a physical start with gear at reltol 1e-3 and trtol 1 (solver setting
-note). Steady runs 15 us with its step to 20 uA at 12 us. Steady and pdentry open their stress
-and junction windows at 1 us, wakeup at 50 ns. Unmet rows stand in `signoff/pending` with their
+note). Steady runs 15 us with its step to 20 uA at 12 us. kitpre drives pre from a kit
+sg13g2_buf_1, as the sequencer will, through a wake-up and an entry in 1.5 us; its stress row
+judges the pump's devices, not the cell. Steady and pdentry open their stress and junction
+windows at 1 us, wakeup and kitpre at 50 ns. Unmet rows stand in `signoff/pending` with their
 reasons.
 
 | row | bench | limit | tt | slow | fast | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | output at 20 uA, code 8 | steady | 2.66 to 2.94 V | 2.807 | 2.798 | 2.804 | extracted core | met |
 | output at no load, code 8 | steady | (reported) | 2.807 | 2.813 | 2.804 | extracted core | reported |
-| ripple at 20 uA | steady | 150 mV | 78.5 | 63.2 | 96.5 | extracted core | met |
+| ripple at 20 uA | steady | 150 mV | 78.5 | 63.2 | 96.6 | extracted core | met |
 | ripple at no load | steady | 150 mV | 53.7 | 58.0 | 65.6 | extracted core | met |
-| efficiency at 20 uA | steady | at least 45 % | 46.92 | 46.63 | 43.05 | extracted core | unmet at fast, and at 1.14 V and 85 C (make hotlow) |
-| no-load supply current | steady | 30 uA | 9.74 | 7.01 | 15.62 | extracted core | met (row at tt) |
-| stress, steady | steady | 1.35 V | 1.286 | 1.226 | 1.344 | extracted core | met; unmet with ff at 1.26 V and -20 C (pending) |
+| efficiency at 20 uA | steady | at least 45 % | 46.85 | 46.57 | 43.00 | extracted core | unmet at fast, and at 1.14 V and 85 C (make hotlow) |
+| no-load supply current | steady | 30 uA | 9.67 | 7.01 | 15.62 | extracted core | met (row at tt) |
+| stress, steady | steady | 1.35 V | 1.263 | 1.213 | 1.341 | extracted core | met; unmet with ff at 1.26 V and -20 C (pending) |
 | forward bias, steady | steady | 2 ns | 0.00 | 0.00 | 0.00 | extracted core | met |
 | wake-up to 97 % at 20 uA | wakeup | 4 us | 1.91 | 2.55 | 1.61 | extracted core | met |
-| output at the end of wake-up | wakeup | (reported) | 2.806 | 2.799 | 2.801 | extracted core | reported |
-| stress, wake-up | wakeup | 1.35 V | 1.286 | 1.258 | 1.345 | extracted core | met; unmet with ff at 1.26 V and -20 C (pending) |
+| output at the end of wake-up | wakeup | (reported) | 2.807 | 2.799 | 2.801 | extracted core | reported |
+| stress, wake-up | wakeup | 1.35 V | 1.275 | 1.258 | 1.341 | extracted core | met; unmet with ff at 1.26 V and -20 C (pending) |
 | forward bias, wake-up | wakeup | 2 ns | 0.24 | 0.40 | 0.09 | extracted core | met |
-| stress, power-down entry | pdentry | 1.35 V (own row) | 1.286 | 1.269 | 1.345 | extracted core | met |
+| stress, power-down entry | pdentry | 1.35 V (own row) | 1.262 | 1.270 | 1.345 | extracted core | met |
 | forward bias, power-down entry | pdentry | 2 ns (own row) | 0.14 | 0.86 | 0.06 | extracted core | met |
-| power-down current | powerdown | 1 uA |  |  | 0.746 | extracted core | met |
+| stress, pre from a kit cell | kitpre | 1.35 V (own row) | 1.275 | 1.255 | 1.328 | extracted core | met |
+| power-down current | powerdown | 1 uA |  |  | 0.748 | extracted core | met |
 | accuracy after trim | trim | 2.744 to 2.856 V | | | | | not run in CI (trim runs note) |
 | model, sequencer, flow | | | | | | | not built |
 
-The margins on the met binding rows are 133 mV of output at code 8, 1.63 points of efficiency
-at ss, 64 mV of stress at tt, 92 mV at ss and 5 mV at ff, 53 mV of ripple at fast, 1.45 us of
+The margins on the met binding rows are 133 mV of output at code 8, 1.57 points of efficiency
+at ss, 75 mV of stress at tt, 92 mV at ss and 9 mV at ff, 53 mV of ripple at fast, 1.45 us of
 wake-up at ss, 1.6 ns of forward bias and 0.25 uA of power-down current; pdentry's own stress
-row is met at ff by 5 mV. The stretch rows are printed and gate nothing: ripple of 75 mV is met
-at no load at every corner and at 20 uA at ss, and missed at 20 uA at tt and ff, and 65 %
-efficiency at tt is missed. pdentry (entry, re-enable and a second entry) has two rows of the
-project's own.
+row is met at ff by 5 mV and kitpre's by 22 mV. The stretch rows are printed and gate nothing:
+ripple of 75 mV is met at no load at every corner and at 20 uA at ss, and missed at 20 uA at tt
+and ff, and 65 % efficiency at tt is missed. pdentry (entry, re-enable and a second entry) and
+kitpre have rows of the project's own.
 
-Against the CI run of the revision before the stage 2 gap change, the gap now ends a refill
-time after the input switch turns on (12 to 16 ns against 26 to 29 ns) and the stage 2 transfer
-resistors are 14 um long (hot-low supply note), and the pre-charge keeper's 20 fF is a cap_cmim
-unit. The efficiency rose from 45.34 to 46.92 % at tt, from 46.36 to 46.63 % at ss and from
-40.86 to 43.05 % at ff, the ripple at 20 uA fell from 94.4, 69.1 and 111.3 mV to 78.5, 63.2 and
-96.5 mV, and the stress at ff in steady and wakeup fell from 1.355 V to 1.344 and 1.345 V, now
-on a booster (xboostu, gate to drain). The no-load current rose from 8.75, 6.07 and 14.70 uA to
-9.74, 7.01 and 15.62 uA, and the wake-up from 1.87, 2.31 and 1.57 us to 1.91, 2.55 and 1.61 us.
+Against the CI run of the revision before, each booster's input inverter is 0.13 um long in
+place of 0.5 um, and the delay of its copy of the input comes from two MOS capacitors with their
+gates on the inverter's output, in place of two clamps whose gates sat on the rails. With pre
+from a kit cell, that circuit put 1.393 V on the pre-charge booster at fast (kitpre, outside
+CI). The stress at ff fell from 1.344 and 1.345 V to 1.341 V in steady and wakeup, now on the
+stage 2 output switches xmoa and xmob, with the booster delay inverters at 1.287 V where they
+were the worst devices before; at tt it fell from 1.286 V to 1.263, 1.275 and 1.262 V in steady,
+wakeup and pdentry. The efficiency fell from 46.92, 46.63 and 43.05 % to 46.85, 46.57 and
+43.00 %, since the input stages now charge their MOS capacitors on every edge, and the no-load
+current at tt from 9.74 to 9.67 uA. The ripple, the wake-up and pdentry at ss and ff moved by at
+most 1 mV, 0.01 us and 1 mV, and the power-down current from 0.746 to 0.748 uA.
 
 The accuracy rows need the trim search, which runs outside CI (trim_in_ci in signoff/pending).
 On the revision before the comparator change, at tt and in its eight mismatch samples (one
@@ -175,12 +180,13 @@ a booster (xnu1, drain-source, 19.2 to 19.4 us), 7 % at tt and 3 % at ff; its wa
 been read. The schematic run at ss stopped at its operating point ('timestep too small') and
 gave no figures.
 
-In this CI run, with one thread a run and up to eight runs on the 8 cores, steady took 44.5 to
-46.4 minutes of wall time at each corner, wakeup 29.1 to 33.6 and pdentry 20.4 to 26.9, and
-they set the CI wall time of 3133 s against the architecture's aim of 30 minutes (ci_time in
-signoff/pending). A compact clockgen of 150 devices, which ran a wakeup at ff in 510 to 802 s
-against 27 to 30 minutes on an earlier revision, is built but not yet in the pump (compact
-clockgen note).
+In this CI run, with one thread a run and up to eight runs on the 8 cores, steady took 31.8 to
+32.8 minutes of wall time at each corner, wakeup 18.5 to 21.8, pdentry 15.5 to 17.2 and kitpre
+2.8 to 3.0, and they set the CI wall time of 2191 s against the architecture's aim of 30
+minutes (ci_time in signoff/pending). The CI run of the revision before took 2957 s, with
+steady at 42.0 to 43.9 minutes; why the runs are shorter now was not measured. A compact
+clockgen of 150 devices, which ran a wakeup at ff in 510 to 802 s against 27 to 30 minutes on
+an earlier revision, is built but not yet in the pump (compact clockgen note).
 
 ## Use
 

@@ -10,7 +10,7 @@ The booster went through three faults before its stress stayed near vdd at tt.
 - With both cascode gates at vdd the input device pulled its middle node to ground while out
   was still at v2, so the cascode saw 1.8 to 2.0 V on every edge. Cascode gates that follow
   out could not be switched early enough. We now turn the old side off first, let its keeper
-  draw out to about vdd through the cascode, and fire the new side about 0.5 ns later. The
+  draw out to about vdd through the cascode, and fire the new side about 0.3 ns later at tt. The
   input device is a sixth of its cascode, so its middle node falls only as fast as out
   follows. A booster testbench with an ideal v2 supply, run while designing and not kept in the
   project, then showed under 1.25 V on every high-voltage device of the booster at tt.

@@ -5,7 +5,8 @@ for more than 1 ns, in the whole-pump benches on the extracted core. Each whole-
 writes the list to census.txt in its run folder (`python3 benches/measure.py census --netlist
 run.sp --from T`, in the post step of signoff/tekstak.toml). The counts and the ss section come
 from the CI run of the comparator change, at reltol 1e-3 and trtol 1, on the 15 us steady deck;
-the last section gives the CI run of the README results, after the stage 2 gap change.
+the last two sections give the CI run of the stage 2 gap change and the CI run of the README
+results, after the booster input change.
 The tt and ff tables come from the CI run before it, whose circuit differed only in the
 comparator. In the later run the worst figure of each bench at tt and ff is within 1 mV of the
 earlier one, but the entries were not compared one by one. Steady and pdentry open their window at 1 us, wakeup at 50 ns.
@@ -77,7 +78,7 @@ pdentry, of which 32, 31 and 43 are in the clockgen.
 
 ## After the stage 2 gap change
 
-In the CI run of the README results the counts are 144, 1 and 2051 in wakeup, 26, 0 and 1823 in
+In the CI run of the gap change the counts were 144, 1 and 2051 in wakeup, 26, 0 and 1823 in
 steady and 59, 3 and 2088 in pdentry (tt, ss, ff). Nothing passes 1.35 V at any corner. The
 worst entries at ff are the booster delay inverters xnb and xpb (node late, gate to drain),
 1.344 V in steady and 1.345 V in wakeup and pdentry, and in pdentry the clockgen phase latch at
@@ -88,10 +89,39 @@ booster delay inverter at 1.286 V. At ss the one entry in wakeup is the comparat
 switch, 1.258 V at 1.558 us, as before; steady has none, and pdentry three, all on the inverter
 xxcs2 of the stage 2 plate set gate in the clockgen, 1.269 V at 4.68 us.
 
+## After the booster input change
+
+Each booster's input inverter is now 0.13 um long and its output ina carries two MOS
+capacitors, so a kit cell's edge on pre no longer kicks ina past a rail. In the CI run of the
+README results the counts are 83, 1 and 2050 in wakeup, 14, 0 and 1823 in steady, 40, 3 and
+2087 in pdentry and 81, 1 and 1716 in kitpre (tt, ss, ff). Nothing passes 1.35 V at any corner,
+and nothing passes 1.30 V at tt or ss. At ff 85, 52, 110 and 45 entries lie above 1.30 V in
+wakeup, steady, pdentry and kitpre, of which 22, 22, 46 and 21 are in the clockgen.
+
+| bench | volts | pair | device | time | mechanism |
+| --- | --- | --- | --- | --- | --- |
+| steady, ff | 1.341 | gs, gd | stage 2 output switches xmoa, xmob | 14.64 us | not read |
+| steady, ff | 1.317 | ds | stage 2 input switch xmia | 14.64 us | not read |
+| wakeup, ff | 1.341 | gs, gd | stage 2 output switches xmoa, xmob | 7.44 us | not read |
+| wakeup, ff | 1.321 | ds | stage 1 plate driver xpa2 | 0.92 us | not read |
+| wakeup, ff | 1.317 | ds | stage 2 input switch xmia | 7.44 us | not read |
+| pdentry, ff | 1.345 | gs | clockgen phase latch xphase.xlow | 9.50 us | at the bias edge, not read |
+| pdentry, ff | 1.333 | gd | clockgen gap gate xgap | 6.00 us | not read |
+| pdentry, ff | 1.328 | gs | booster restore keeper xmkp | 4.73 us | not read |
+| kitpre, ff | 1.328 | gs, ds | pre-charge booster xpu2, xpb (node late) | 1.20 us | at the rising edge of pre, not read further |
+| steady, tt | 1.263 | gs, gd | stage 2 output switches xmoa, xmob | 14.59 us | not read |
+| wakeup, tt | 1.275 | ds | stage 1 plate driver xpa2 | 0.93 us | not read |
+| pdentry, tt | 1.262 | gs, ds | pre-charge booster xpu2, xpb (node late) | 1.50 us | at the rising edge of pre, not read further |
+| kitpre, tt | 1.275 | ds | stage 1 plate driver xpa2 | 0.63 us | not read |
+
+The booster delay inverters, 1.344 and 1.345 V at ff in the run of the gap change, reach 1.286
+and 1.287 V in steady and wakeup. At ss the entries are the comparator's hysteresis switch
+(1.258 V in wakeup, 1.255 V in kitpre) and the clockgen inverter xxcs2 in pdentry (1.270 V), as
+before. No junction is forward beyond 0.4 V for more than 1 ns.
+
 ## What is left
 
 With fast transistors at 1.26 V and -20 C, outside CI, the stage 2 output switches xmoa and xmob
-reach 1.357 V in steady and 1.356 V in wakeup, and the stress rows stand in signoff/pending
-(crossing_stress_fast_cold). At the ff corner the booster delay inverters, the output switches
-and the clockgen phase latch sit within 5 to 8 mV of the limit, and their waveforms have not
-been read.
+reach 1.356 V in steady and 1.355 V in wakeup, and the stress rows stand in signoff/pending
+(crossing_stress_fast_cold). At the ff corner the output switches sit 9 mV and the clockgen
+phase latch 5 mV under the limit, and their waveforms have not been read.

@@ -139,7 +139,7 @@ Every run completed, and cmp followed fb in every copy. The fast_wcs crossing is
 
 ## In the pump
 
-From the CI run of the README (extracted core), against the CI run of the revision before:
+From the CI run of the comparator change (extracted core), against the CI run of the revision before:
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |

@@ -20,7 +20,7 @@ Against the rows of the drawn blocks (signoff/core.toml) and the checks the test
 | levelshift | on level below v2 | 0.85 to 1.2 V | 0.943 | 0.940 | 0.938 | 1.049 |
 | levelshift | off level above its node | 0.95 to 1.35 V | 1.159 | 1.125 | 1.146 | 1.271 |
 | booster | output swing | 2.1 V | 2.279 | 2.278 | 2.278 | 2.519 |
-| booster | hi swing | 0.7 V | 1.001 | 0.946 | 0.985 | 1.079 |
+| booster | hi swing | 0.7 V | 1.003 | 0.949 | 0.988 | 1.081 |
 | stage1 | v2 at 30 uA | 2.15 V | 2.225 | 2.220 | 2.222 | 2.464 |
 | stage2 | vout at 20 uA | 2.9 V | 3.010 | 2.953 | 3.024 | 3.231 |
 | clockgen | low-side gap | | 13.5 to 14.6 ns | 12.4 to 13.6 ns | 12.5 to 13.4 ns | 13.8 to 15.4 ns |
@@ -38,7 +38,9 @@ with the stage 2 and level shift testbenches driven with the clockgen's timing a
 corner (gap 16 ns, booster input cleared 5 ns after its plate falls). The stage 1 row is from
 a run after its refill NMOS was widened to 40 um (stage 1 refill note); with 20 um it gave
 2.227, 2.222, 2.224 and 2.466 V. The comparator rows were run again on the present cell
-(comparator note). The booster and divider rows were not run again.
+(comparator note). The booster rows are from `python3 benches/crossings.py
+benches/blocks/booster.sp` on the booster with the short input inverter and its MOS capacitors;
+the divider rows were not run again.
 
 No crossing fails. The timers held the gap at 40.5 to 42.1 ns at fast_wcs before, with 47
 runts and 9 hold violations, since they compensated the rhigh sheet against the NMOS

@@ -58,7 +58,7 @@ gap at ff nor an output switch that is held off through the gap had been tried a
 
 The comparator's first output inverter is now starved from its bias, and its bias resistor is
 300 um. In its testbench, loaded and driven as in the pump, it takes 4.04 uA at ff against
-6.62 uA before (comparator note). In the CI run of the README the efficiency at ff is
+6.62 uA before (comparator note). In the CI run of that change the efficiency at ff was
 40.86 % against 40.0 %, and at tt 45.34 % against 45.17 %.
 
 ## A slower comparator
@@ -91,6 +91,7 @@ note's run; its ss gap was not run on this revision.
 
 The gap now ends a refill time after the input switch turns on, from a weak PMOS charging a MOS
 capacitor, and the stage 2 transfer resistors are 14 um long (hot-low supply note). The ff gap
-is 11.8 to 12.8 ns in the clockgen testbench. In the CI run of the README the efficiency at ff
-is 43.05 % against 40.86 %, and at tt 46.92 % against 45.34 %. The row is still missed at ff by
-1.95 points.
+is 11.8 to 12.8 ns in the clockgen testbench. In the CI run of that change the efficiency at ff
+was 43.05 % against 40.86 %, and at tt 46.92 % against 45.34 %. With the short booster input
+inverter and its MOS capacitors, the CI run of the README gives 43.00 % at ff and 46.85 % at tt.
+The row is still missed at ff by 2.00 points.

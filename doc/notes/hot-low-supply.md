@@ -20,8 +20,8 @@ stress and the forward bias of the same run are printed as in the wakeup bench.
 
 ## Results
 
-One `make hotlow` on the extracted core of each revision. The row is still missed, by 3.6 to
-8.4 points, and stands in signoff/pending.
+One `make hotlow` on the extracted core of each revision. The row is still missed, by 3.7 to
+8.5 points, and stands in signoff/pending.
 
 | figure | tt_hot_low, before | after | slow_hot_low, before | after | fast_hot_low, before | after |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -42,6 +42,12 @@ One `make hotlow` on the extracted core of each revision. The row is still misse
 | forward bias (ns) | 0.11 | 0.11 | 0.18 | 0.18 | 0.08 | 0.08 |
 
 The divider and the pre-charge take under 0.01 uA.
+
+With the short booster input inverter and its MOS capacitors in all three boosters, one more
+`make hotlow` gave 39.25, 41.31 and 36.50 % (tt_hot_low, slow_hot_low, fast_hot_low), from
+125.0, 118.8 and 134.2 uA of supply. The three boosters draw 2.44, 2.24 and 2.77 uA, 0.2 uA more
+than in the table, since their input stages now charge two MOS capacitors on every edge; the
+worst stress is 1.206, 1.212 and 1.205 V.
 
 ## Cause
 

@@ -67,7 +67,7 @@ The half-tolerance runs were made at tt only; the other corners were not repeate
 
 The three transient benches at tt were run once more at reltol 5e-4 on this revision (40 um
 stage 1 refill NMOS, 15 us steady deck), with `signoff sim signoff/tekstak.toml B --corner tt`
-and only the reltol of the deck changed, against the CI run of the README:
+and only the reltol of the deck changed, against the CI run of that revision:
 
 | bench | figure | reltol 1e-3 | reltol 5e-4 | moved | tenth of margin |
 | --- | --- | --- | --- | --- | --- |
@@ -104,7 +104,7 @@ the registers' starting state and the half-tolerance run is made again.
 The steady and pdentry benches now pin the clockgen's closed enable latches (xen1, xen3) and
 its closed sample latch to the state that bias_en low leaves, with cmp sampled high. The steady
 bench at tt was run at reltol 5e-4 with `signoff sim signoff/tekstak.toml steady --corner tt`
-and only the reltol of the deck changed, against the CI run of the README (reltol 1e-3), on
+and only the reltol of the deck changed, against the CI run of that revision (reltol 1e-3), on
 the same circuit:
 
 | figure | reltol 1e-3 | reltol 5e-4 | moved | tenth of margin |
@@ -141,10 +141,12 @@ Each run of 1.5 us took about 2.5 minutes of wall time.
 
 At trtol 1 the whole pump on the extracted core ran at about 125 s of CPU per simulated
 microsecond in the 22 us steady runs of an earlier CI run (about 45 minutes of CPU each, read
-from the process table). In the CI run of the README the 15 us steady runs took 41.5 to 43.1
-minutes of wall time each, one thread each with up to eight runs on the 8 cores, about 170 s a
+from the process table). In the CI run of the README the 15 us steady runs took 31.8 to 32.8
+minutes of wall time each, one thread each with up to eight runs on the 8 cores, about 130 s a
 simulated microsecond; the shorter deck spends a larger share of its time pumping. The wakeup
-runs (7.5 us) took 27 to 30 minutes and the pdentry runs 20 to 24 minutes in the same CI run.
+runs (7.5 us) took 18.5 to 21.8 minutes and the pdentry runs 15.5 to 17.2 minutes in the same
+CI run. In the CI run of the revision before, with the 0.5 um booster input inverter, steady
+took 42.0 to 43.9 minutes; the cause of the difference was not measured.
 
 ## Largest step
 

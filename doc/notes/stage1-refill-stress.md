@@ -38,7 +38,7 @@ revision before), close to the 0.43 points that the two widths gave with the sam
 earlier. That leaves a small margin on the efficiency row at tt, which a slower comparator
 would have widened at the price of the ff ripple and stress (comparator note). It is kept: the
 same run set at ff, one steady, one wakeup and one pdentry run each, gave the figures below,
-which the CI run of the README repeated to the last digit:
+which the CI run of that revision repeated to the last digit:
 
 | figure at ff | 20 um (CI run of the revision before, 22 us steady deck) | 40 um (15 us steady deck) |
 | --- | --- | --- |

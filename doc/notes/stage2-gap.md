@@ -39,7 +39,7 @@ The efficiency at ff rose only from 40.0 to 40.35 %, far less than the 12.5 uA o
 current that the testbench estimate expected to remove. Where the rest went was not read from
 the waveforms; the wider input switches add gate charge in the level shifts, and the estimate
 took v2 from a stiff source. The wake-up is slower at every corner than without the series
-switches (1.87, 2.32 and 1.57 us in the CI run of the README), since the longer transfer
+switches (1.87, 2.31 and 1.57 us in the CI run of the comparator change), since the longer transfer
 resistor passes less charge at each handover transfer.
 
 ## Block-level design

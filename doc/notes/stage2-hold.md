@@ -39,5 +39,6 @@ been run then. A slower comparator raised this figure to 1.378 V (comparator not
 
 Since the stage 2 gap change (hot-low supply note), with a booster delay of 3 to 4 ns at ff and
 14 um transfer resistors, the input switches reach 1.317 V in steady and 1.318 V in wakeup at
-ff, and the stress rows are met at the three corners (CI run of the README results, census
-note).
+ff, and the stress rows are met at the three corners (CI run of the stage 2 gap change, census
+note). In the CI run of the README, with the short booster input inverter, they reach 1.317 V
+in both.

@@ -82,6 +82,6 @@ on the circuit of this revision, with the steady bench's setting:
 
 Both chose code 8 and met both accuracy rows at it without a neighbour code, at least 40 mV
 inside the band. Their whole-pump runs are the steady deck at code 8, and their means equal
-the steady figures of the CI run of the README to the last digit printed. Their no-load means
+the steady figures of the CI run of that revision to the last digit printed. Their no-load means
 share the steady bench's start, whose operating point has more than one solution (design
 review RC13, solver setting note), so they carry the same doubt as the steady no-load figures.
