@@ -2,8 +2,8 @@ Tekstak wake-up and power-down entry with pre driven by a kit cell
 
 * SUPPLY AND INPUTS
 * pre comes from a kit sg13g2_buf_1 on vdd, as the wake-up sequencer built from kit cells will
-* drive it, with the cell's own edge (0.1 to 0.15 ns) in place of the other benches' ramp
-* through 200 Ohm. en at 0.2 us: bias, load and bypass switch on at once, pre-charge released
+* drive it, with the cell's own edges (0.10 to 0.18 ns from 10 to 90 % at the three corners)
+* in place of the other benches' ramp through 200 Ohm. en at 0.2 us: bias, load and bypass switch on at once, pre-charge released
 * and plates started two clock cycles later. Disable at 1.2 us: the clock stops and pre-charge
 * closes at once, as in the pdentry bench, so the rising edge of pre comes from the cell as well.
 vdd vdd 0 {vdd}
@@ -29,8 +29,8 @@ rbyp byps byp 200
 xpump vdd 0 vout clk vref trim0 trim1 trim2 trim3 pre run byp bias_en cmp pump
 
 * LOAD
-* 20 uA from en on, beside the 50 pF output capacitor. The ammeter carries the load current
-* into the raw file.
+* 20 uA from en on, beside the 50 pF output capacitor, through the same 0 V source as in the
+* wakeup deck; this bench reads no current.
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 vload vout loadn 0
 iload loadn 0 pwl(0 0 0.2u 0 0.21u 20u)

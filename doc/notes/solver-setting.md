@@ -124,8 +124,9 @@ revision; pdentry shares the pinned start.
 
 ## Pre from a kit cell
 
-The kitpre deck drives pre from a kit sg13g2_buf_1, whose edges are 0.1 to 0.15 ns long, with
-the setting of the other decks. It was run at fast, where its row binds, with `signoff sim
+The kitpre deck drives pre from a kit sg13g2_buf_1, whose edges take 0.10 to 0.18 ns from 10 to
+90 % at tt, slow and fast (the decks of the CI run of the README, run again with ngspice in a
+copy of each run folder to keep the raw files), with the setting of the other decks. It was run at fast, where its row binds, with `signoff sim
 signoff/tekstak.toml kitpre --corner fast` and once each with only the reltol or only the step
 bound of the deck changed, on the circuit with the short booster input inverter and its MOS
 capacitors:
