@@ -107,7 +107,7 @@ Every figure below comes from one `signoff run signoff/tekstak.toml`, run by `.c
 clean clone with an empty HOME on 2026-12-26 (2191 s of wall time on 8 cores, exit 0, SIGNOFF
 OPEN for the pump with every failure on the pending list and SIGNOFF PASS for the drawn
 blocks), on the revision with the short booster input inverter; the commits after it change
-only documents and the reasons in signoff/pending. The whole-pump benches take stage 1, stage 2, the
+only documents, comments and the reasons in signoff/pending. The whole-pump benches take stage 1, stage 2, the
 boosters and the level shifts from their extracted layouts (capacitance only) and the
 pre-charge, clockgen, comparator and divider from their schematics; every figure is one
 continuous run from a physical start with gear at reltol 1e-3 and trtol 1 (solver setting
